@@ -1,0 +1,72 @@
+* amrix_ls
+.subckt amrix_ls IN VB SETH OUT VDD VDDH VSS
+
+* input inverters
+* drives the reset capacitor in about 0.1 ns
+xi1n inb IN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* twice the nmos for equal edges
+xi1p inb IN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* as the first stage
+xi2n ind inb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* as the first stage
+xi2p ind inb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* coupling capacitors
+* The set side is smaller than the reset side. That trims the rising delay onto the falling one,
+* which also waits for the latch pmos to pull qb up.
+* about 40 fF, a 0.84 V kick at tt
+xcs ind gs cap_cmim w=5u l=5u
+* about 55 fF, a 0.86 V kick at tt
+xcr inb gr cap_cmim w=6u l=6u
+
+* gate clamps to vb
+* Each turns on before its own gate is kicked down, so a falling kick is pulled back toward vb
+* (within 0.1 V in 5 ns at tt).
+* minimum hv length, its gate swings only 1.2 V
+xks VB inb gs VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* off before the reset kick
+xkr VB IN gr VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* rest hold from the latch side
+* A 1.2 V gate leaves the clamps in weak inversion near vb, so these VDDH-driven devices hold each
+* resting gate at vb. Without them the drain-gate coupling of a rising latch node parks the gate
+* 60 mV above vb and the standing current triples at the slow corner.
+* long and weak, so a kick survives until the latch has flipped
+xhs VB b gs VSS sg13_hv_nmos w=0.3u l=4u ng=1
+* as the set side
+xhr VB q gr VSS sg13_hv_nmos w=0.3u l=4u ng=1
+
+* set and reset
+* about 0.27 mA on a kick at tt against the latch pmos, 0.6 uA at rest
+xms qb gs VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
+* as the set device, the bias replica is ten of these
+xmr q gr VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
+
+* latch
+* sets the falling delay, sized with the capacitor ratio for equal edges
+xlpq q qb VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+* as xlpq
+xlpb qb q VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+* holder only, the set and reset devices do the work
+xlnq q qb VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
+* holder only
+xlnb qb q VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
+
+* preset
+* three times the latch pmos at full gate drive
+xpre qb SETH VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+
+* output
+* minimum load on qb
+xan a qb VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
+* minimum load on qb
+xap a qb VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
+* taper of about two
+xbn b a VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+* taper of about two
+xbp b a VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+* drives a pre-driver input in about 0.2 ns
+xon OUT b VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* twice the nmos for equal edges
+xop OUT b VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1
+.ends amrix_ls

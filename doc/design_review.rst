@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only
+the specification and the plan. They worked concrete cases through it by hand and
+reported only faults that they could show. A second reading of the plan added
+three cases (R1 to R3). Each row gives the failing case, its severity, the fix,
+and the bench phase or block run that covers it. A row that names a part not yet
+built is also listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - PD rising 57 ns into a positive pulse stopped the bias at once while the
+       presets forced the pull-up off and the pull-down on together, an overlap
+       of 0.9 to 1.8 ns at tens of mA.
+     - serious
+     - EN clears both input gates at once, so the pulse ends through the
+       non-overlap path with the bias running. The bias stops and the presets
+       apply about 40 ns later, SETHU ahead of SETHD.
+     - burst bench, PD raised 20 ns into a pulse (dead_ns under mismatch); wake
+       bench, PD raised 5, 50 and 100 ns into pulses (dead_ns, quiet_mv); bias
+       block bench (pd_to_sethu_ns, pd_to_sethd_ns).
+   * - DR2
+     - A 3 ns glitch left a shifter latch in the wrong state, because the gate
+       recovered from a kick slowly and the reverse edge kicked only part of a
+       step.
+     - serious
+     - Shifter gates clamped from below near VB. The non-overlap cell swallows
+       commands shorter than the dead time. The sequencer re-applies the preset
+       after every burst.
+     - burst bench, glitches of 2, 5 and 12 ns on each input (pulses, dead_ns);
+       shifter block bench with opposite edges 2 to 40 ns apart in both senses;
+       sequencer block bench (refresh).
+   * - DR3
+     - The HD2 budget was worked as a width spread, but the row takes mean plus
+       three sigma of HD2 in dB, whose magnitude is Rayleigh distributed.
+     - serious
+     - Leg-to-leg timing budget of 0.4 ns three sigma, split as core 0.29,
+       pre-drivers 0.17, bridge 0.17 and input 0.12 ns. Delay devices at L of
+       0.5 um or more.
+     - hd2 and width_match rows, 30 mismatch samples at every corner.
+   * - DR4
+     - The sequencer clock alone exceeds the power-down current at the fast
+       corner and 85 C, and d_cosim draws no supply current.
+     - serious
+     - CLK passes the kit clock gate sg13g2_lgcp_1, enabled by not PD. The power
+       bench keeps CLK running through power-down.
+     - power bench (pd_ua at fast and 85 C, idle_ua). The synthesised sequencer
+       at transistor level is not built yet and is listed as pending.
+   * - DR5
+     - With a 2 ns dead time floor, 2 ns gate edges and 0.3 ns driver skew the
+       gap under the 0.4 V conduction criterion was negative at the slow corner.
+     - serious
+     - Dead time of 3 to 5 ns at every corner, 3.5 ns at typical.
+     - no_shoot_through row under mismatch at every corner; non-overlap block
+       bench at each corner.
+   * - DR6
+     - No corner combined low VDD with high VDDH, the worst case for every
+       ratioed path from 1.2 V into 3.3 V loads.
+     - serious
+     - Corner slow_cold (ss, 1.08 V, 3.6 V, 0 C).
+     - every row that runs at every corner.
+   * - DR7
+     - With a 50 % duty burst running at release, a single input gate that opens
+       only while both inputs are low never opens.
+     - serious
+     - One gate per leg, GP opening while IN1 is low and GN while IN2 is low.
+     - wake bench, second release into a 50 % duty burst (wake_ns); input block
+       bench (in_gate_waits).
+   * - DR8
+     - A VB replica the size of the set device made the set device on each high
+       latch node draw 23 to 35 uA over four shifters through DIBL.
+     - serious
+     - Replica at a tenth of the set device's current density.
+     - idle_current row; shifter block bench (standing current).
+   * - DR9
+     - 40 ohm switches at typical become 72 to 80 ohm at slow, a 13 to 14.5 ns
+       edge.
+     - serious
+     - Each switch at most 45 ohm small-signal at slow, about 25 ohm at typical.
+     - rise and fall rows at every corner; leg block bench (on-resistance).
+   * - DR10
+     - Each trailing edge drives the idle terminal below ground until the
+       pull-down's drain junction clamps it, and that pull-down then sees about
+       4.3 V from gate to drain.
+     - minor
+     - The burst bench prints vout_min_v. Guard rings around the bridge devices.
+       The datasheet states the stress.
+     - burst bench (vout_min_v). The datasheet is pending.
+   * - DR11
+     - A 1 ns skew of IN2 sets HD2 almost alone, so the model rows hardly test
+       the model.
+     - minor
+     - The planted fault that moves a model figure acts on an edge.
+     - pending with the model and the planted faults.
+   * - DR12
+     - CI time was assumed, not measured.
+     - minor
+     - One burst run at the slow corner and the whole CI run are timed.
+     - README, section Run time.
+   * - DR13
+     - VB settling was stated, not budgeted.
+     - minor
+     - Budgeted as charge over current within the four settle cycles.
+     - bias block bench (time from PD falling to VB settled).
+   * - DR14
+     - EN at 300 ns cannot pass the IN1 pulse that starts at 296 ns.
+     - minor
+     - EN 179 to 214 ns after release; wake_ns taken at the 50 % crossing of the
+       first valid pulse's leading edge.
+     - sequencer block bench (en_rise_ns); wake bench (wake_ns).
+   * - DR15
+     - With VB at ground, a kick of 0.66 V reaches the HV threshold at the fast
+       corner.
+     - minor
+     - The presets hold the latches in power-down. IBIAS must be present before
+       PD is released.
+     - wake bench (quiet_mv); the datasheet is pending.
+   * - DR16
+     - EN is asynchronous to IN1 and IN2, so a gate latch can go metastable.
+     - minor
+     - A late-resolving gate gives at worst a short first pulse, which the
+       non-overlap cell and the clamped shifters handle.
+     - wake bench (quiet_mv until the first valid pulse).
+   * - R1
+     - After a refresh, SETHD can trail LSET by about 20 ns at slow_cold. If EN
+       returns as LSET falls, a new command can reach a pull-down shifter while
+       SETHD still holds it, and leg P can conduct through.
+     - serious
+     - The sequencer drops EN one clock before LSET rises and keeps it low for
+       two clocks after LSET falls.
+     - sequencer block bench (en_low_after_lset_ns). A transistor run that
+       sweeps a new command across the refresh is pending.
+   * - R2
+     - Commands of a Gaussian-windowed burst can be narrower than a clock period
+       and fall between two edges, so the refresh timer counts quiet clocks in
+       the middle of a burst and refuses a later command.
+     - serious
+     - Every command sets a flip-flop asynchronously, which restarts the quiet
+       count through the synchronisers. The count is twelve clocks, longer than
+       one burst cycle of eight.
+     - sequencer block bench (narrow command between two edges). A Gaussian
+       burst through the sequencer and the model is pending with the model.
+   * - R3
+     - quiet_mv stopped at EN, so a partial pulse between EN and the first valid
+       pulse passed every row.
+     - serious
+     - quiet_mv runs from each release to the input edge that starts the first
+       valid pulse.
+     - wake bench (quiet_mv); measurement tests (quiet violation after EN).

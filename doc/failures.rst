@@ -1,0 +1,82 @@
+Design failures
+===============
+
+Each entry is a failure met while the first circuit was built, with its cause
+and the fix that was made.
+
+Bridge and pre-drivers
+----------------------
+
+Leg sizes eight times too large
+   The first leg gave 3 ohm and 2.3 ohm. The sizes had been guessed from the
+   gate drive, not simulated. The leg was re-sized for 25 ohm at tt. The ratio
+   of slow to typical on-resistance came out at 1.4 to 1.5, not the 1.8 to 1.9
+   that the review assumed, so the slow corner has margin (35 ohm against 45).
+
+Pull-up width from on-resistance alone
+   With a 190 um pull-up the leading edge was 20 % slower than the trailing
+   edge, because the pull-down starts in saturation and makes the trailing edge
+   fast. The pull-up was widened to 320 um, which balances the edges at tt.
+
+Pre-driver skew
+   amrix_drvn ran 0.28 ns ahead of amrix_drvp at slow, against a 0.3 ns budget,
+   because the pull-down gate is about a quarter of the pull-up gate. Shrinking
+   the drvn taper did not help. drvp was skewed toward a rising output and drvn
+   was given a heavy second stage, which brought the worst difference to
+   0.07 ns.
+
+Non-overlap generator
+---------------------
+
+Switched timer sources kicked the bias lines
+   With a switch in series with each timer's current source, the dead times
+   were 9.8 and 6.1 ns. On the rail side the switch kicked PB and NB through the
+   large source gate, and on the drain side it dumped the channel charge. The
+   sources now run at all times, and a reset device shorts the timer node.
+
+Timer current in idle
+   The always-on pull-down-off timer drew 11 uA per cell in idle. Its source was
+   narrowed at the same area and its MIM capacitor shrunk, giving 3.3 uA per
+   cell at tt.
+
+Level shifter and bias
+----------------------
+
+Delayed power-down of the wrong polarity
+   The inverter order after the power-down ramp was swapped, so the bias was
+   held off while enabled. The order was corrected.
+
+Standing current of a shifter above 1 uA
+   At slow a shifter drew 1.42 uA. When a latch node rose, the gate-drain
+   capacitance of the reset device pushed its gate 60 mV above VB, and the
+   1.2 V-driven clamp, only weakly on near VB, never brought it back. Long HV
+   hold devices driven from the latch side now hold each resting gate at VB,
+   giving 0.44 uA.
+
+Unequal shifter delays
+   The falling delay was 0.5 to 1.0 ns longer than the rising one, because a
+   weak latch PMOS charged a heavily loaded latch node. The capacitor ratio moved
+   it by only 0.05 ns, since the set device is driven far past threshold. A
+   minimum first output inverter, a 1 um latch PMOS and set and reset
+   capacitors of 5 by 5 and 6 by 6 um balanced the delays within 0.1 ns.
+
+Slow VB settling
+   VB took 140 ns to settle at tt, because 2 uA charged about 0.45 pF of shifter
+   gates and replica. A fast-charge current now switches onto VB at release,
+   once PB is up, and a replica detector turns it off about 25 mV below the
+   final VB. VB settles in 49 to 72 ns.
+
+Sequencer
+---------
+
+Catcher refused by synthesis
+   Yosys refused a command catcher with both an asynchronous set and a reset.
+   It was rewritten as one asynchronous load from PD or the input, loading not
+   PD.
+
+No reset in co-simulation
+   In co-simulation EN and LSET stayed low for the whole run. The Icarus
+   interface applies inputs before the time-zero processes start, so a PD that
+   is already high makes no edge and the gated clock never ticks. The reset and
+   load nets are now written by a combinational process, which runs once at
+   time zero.
