@@ -258,11 +258,15 @@ def belongs(pulse, window):
     return pulse.polarity == polarity and pulse.start >= start and pulse.end <= end + WINDOW_TAIL_S
 
 
+def classify_pulses(table, pulses):
+    windows = command_windows(table["time"], table["in1"], table["in2"], table["en"])
+    expected = [pulse for pulse in pulses if any(belongs(pulse, window) for window in windows)]
+    return windows, expected, len(pulses) - len(expected)
+
+
 def pulses_figure(table, pulses, vddh_level, start, period):
     t = table["time"]
-    windows = command_windows(t, table["in1"], table["in2"], table["en"])
-    expected = [pulse for pulse in pulses if any(belongs(pulse, window) for window in windows)]
-    unexpected = len(pulses) - len(expected)
+    windows, expected, unexpected = classify_pulses(table, pulses)
 
     commands = []
     for polarity, name in ((+1, "in1"), (-1, "in2")):
@@ -330,6 +334,32 @@ def measure_burst(table, start, period):
     if dead is not None:
         figures["dead_ns"] = dead * 1e9
     figures["vout_min_v"] = float(min(np.min(table["outp"]), np.min(table["outn"])))
+    return figures
+
+
+# commands across the after-burst refresh
+
+def measure_refresh(table):
+    t = table["time"]
+    vd = table["outp"] - table["outn"]
+    vddh_level = float(np.mean(table["vddh"]))
+    pulses = find_pulses(t, vd, vddh_level)
+    figures = {}
+
+    # a run with no full pulse at all would count nothing and look clean
+    _, expected, unexpected = classify_pulses(table, pulses)
+    if not any(pulse.level >= FULL_SHARE * vddh_level for pulse in expected):
+        note("no command gives a full pulse, so unexpected is left out")
+    else:
+        for pulse in pulses:
+            if pulse not in expected:
+                note(f"unexpected {'positive' if pulse.polarity > 0 else 'negative'} excursion"
+                     f" from {pulse.start * 1e9:.1f} to {pulse.end * 1e9:.1f} ns")
+        figures["unexpected"] = unexpected
+
+    dead = dead_figure(table)
+    if dead is not None:
+        figures["dead_ns"] = dead * 1e9
     return figures
 
 
@@ -425,7 +455,7 @@ def table_path(name, default):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Figures of the Amrix burst and wake benches from a wrdata table. A relative"
+        description="Figures of the Amrix burst, wake and refresh benches from a wrdata table. A relative"
                     " --file is read from $SIGNOFF_DIR when that is set.")
     modes = parser.add_subparsers(dest="mode", required=True)
     burst = modes.add_parser("burst")
@@ -434,15 +464,18 @@ def main(argv=None):
     burst.add_argument("--file")
     wake = modes.add_parser("wake")
     wake.add_argument("--file")
+    refresh = modes.add_parser("refresh")
+    refresh.add_argument("--file")
     arguments = parser.parse_args(argv)
 
     try:
+        table = read_table(table_path(arguments.file, f"{arguments.mode}.dat"))
         if arguments.mode == "burst":
-            table = read_table(table_path(arguments.file, "burst.dat"))
             figures = measure_burst(table, arguments.start, arguments.period)
-        else:
-            table = read_table(table_path(arguments.file, "wake.dat"))
+        elif arguments.mode == "wake":
             figures = measure_wake(table)
+        else:
+            figures = measure_refresh(table)
     except MeasureError as error:
         note(f"error: {error}")
         return 2

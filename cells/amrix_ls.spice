@@ -31,10 +31,12 @@ xkr VB IN gr VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * A 1.2 V gate leaves the clamps in weak inversion near vb, so these VDDH-driven devices hold each
 * resting gate at vb. Without them the drain-gate coupling of a rising latch node parks the gate
 * 60 mV above vb and the standing current triples at the slow corner.
-* long and weak, so a kick survives until the latch has flipped
-xhs VB b gs VSS sg13_hv_nmos w=0.3u l=4u ng=1
+* Long and weak, so a kick survives until the latch has flipped. At l=4u a 3.6 V gate drained
+* the kick in about 3 ns and the latch missed edges at fast and slow_cold. Both gates come from
+* the output buffer (a follows q, b follows qb) to keep the long gates off the latch nodes.
+xhs VB b gs VSS sg13_hv_nmos w=0.3u l=12u ng=1
 * as the set side
-xhr VB q gr VSS sg13_hv_nmos w=0.3u l=4u ng=1
+xhr VB a gr VSS sg13_hv_nmos w=0.3u l=12u ng=1
 
 * set and reset
 * about 0.27 mA on a kick at tt against the latch pmos, 0.6 uA at rest

@@ -80,3 +80,39 @@ No reset in co-simulation
    is already high makes no edge and the gated clock never ticks. The reset and
    load nets are now written by a combinational process, which runs once at
    time zero.
+
+Benches and measurement
+-----------------------
+
+Time step too small at the bias reference
+   With the looser tolerances that make a burst run affordable, ngspice stopped
+   at 1.5 us with the time step too small at the gate of the bench's reference
+   mirror, a high-impedance node fed by the ideal 10 uA source. A 1 pF
+   decoupling capacitor was added at that node in every top-level testbench,
+   as a bench reference would have.
+
+Pulse cut by power-down taken as the steady width
+   In the wake testbench, a release followed by one full pulse and one that PD
+   cut short had a median width halfway between them, so no pulse was valid and
+   wake_ns was left out. Pulses still running when PD rises again are now left
+   out of the steady width, and each release is followed by at least two full
+   pulses.
+
+First pulse of a 50 % burst
+   In a 50 % duty burst the later pulses swing straight from the opposite pulse,
+   while the first starts from rest. Timed at half their level, the first was
+   3.5 ns wider than the rest and was refused, so quiet_mv took in a full,
+   correct pulse. Each edge is now timed at the middle of its own swing, and the
+   first pulse of such a burst may be longer than the steady width (a pulse cut
+   by a late gate is always shorter).
+
+Shifter missed edges at the 3.6 V corners
+   In the whole macro at fast and slow_cold, a shifter latch sometimes missed
+   its edge. Leg N's pull-down then stayed off, OUTN floated up to 5 V, and
+   mismatch samples showed a pull-up and pull-down on together for 385 ns. The
+   hold devices that park each resting gate at VB were 0.3 by 4 um with a
+   3.6 V gate, strong enough to drain a kick in about 3 ns, before the latch
+   flipped. The block testbench had passed because its latch and edges left a
+   little more margin. The hold devices are now 0.3 by 12 um, and both are
+   gated from the output buffer so that their gates do not load the latch
+   nodes.

@@ -477,6 +477,194 @@ def test_release_without_valid_pulse(tmp_path):
     assert "valid pulse" in result.stderr or "steady width" in result.stderr
 
 
+# 50 % duty: edges that swing straight through zero
+
+def back_to_back(start, widths, first_polarity, tops, edge=8 * NS):
+    # vd of a train whose pulses alternate without a rest between them
+    top = {+1: tops[0], -1: -tops[1]}
+    polarity = first_polarity
+    points = [(0.0, 0.0), (start - edge / 2, 0.0), (start + edge / 2, top[polarity])]
+    time = start
+    for number, width in enumerate(widths):
+        time += width
+        points.append((time - edge / 2, top[polarity]))
+        polarity = -polarity
+        points.append((time + edge / 2, top[polarity] if number + 1 < len(widths) else 0.0))
+    points.append((time + 300 * NS, 0.0))
+    t, v = (np.array(values) for values in zip(*points))
+    return t, v
+
+
+@pytest.mark.parametrize("first_polarity", [+1, -1])
+def test_back_to_back_widths_are_timed_mid_swing(first_polarity):
+    # unequal levels put the middle of each swing 0.14 ns off zero and 2 ns off half the level
+    measure = load_measure()
+    widths = [150 * NS, 141 * NS, 146 * NS, 141 * NS, 146 * NS, 139 * NS]
+    start = 100 * NS
+    t, vd = back_to_back(start, widths, first_polarity, (3.0, 2.8))
+    pulses = measure.find_pulses(t, vd, VDDH)
+    assert [pulse.polarity for pulse in pulses] == [first_polarity * (-1) ** n for n in range(len(widths))]
+    assert [pulse.width / NS for pulse in pulses] == pytest.approx([width / NS for width in widths], abs=1e-6)
+    leads = start + np.concatenate(([0.0], np.cumsum(widths[:-1])))
+    assert [pulse.lead_half / NS for pulse in pulses] == pytest.approx(list(leads / NS), abs=1e-6)
+    assert [pulse.from_rest for pulse in pulses] == [True] + [False] * (len(widths) - 1)
+
+
+def test_pulses_apart_by_more_than_the_adjacent_limit_are_from_rest():
+    # an 11 ns rest between two pulses leaves both edges timed at half the level
+    measure = load_measure()
+    points = [(0.0, 0.0), (96 * NS, 0.0), (104 * NS, 3.0), (196 * NS, 3.0), (204 * NS, 0.0),
+              (215 * NS, 0.0), (223 * NS, -3.0), (296 * NS, -3.0), (304 * NS, 0.0), (400 * NS, 0.0)]
+    t, vd = (np.array(values) for values in zip(*points))
+    first, second = measure.find_pulses(t, vd, VDDH)
+    assert second.start - first.end > measure.ADJACENT_S
+    assert first.width == pytest.approx(100 * NS, abs=1e-15)
+    assert second.lead_half == pytest.approx(219 * NS, abs=1e-15)
+    assert second.width == pytest.approx(81 * NS, abs=1e-15)
+    assert second.from_rest
+
+
+def half_duty_wake(release, first_cycle, first_change, cycles=4):
+    # 50 % burst from 10 ns after the release, answered from first_cycle on; the first pulse
+    # starts first_change late, so a negative change lengthens it and a positive one cuts it
+    in1, in2, positive, negative = [], [], [], []
+    for cycle in range(cycles):
+        begin = release + 10 * NS + cycle * PERIOD
+        in1 += [(begin, VDD), (begin + 0.5 * PERIOD, 0.0)]
+        in2 += [(begin + 0.5 * PERIOD, VDD), (begin + PERIOD, 0.0)]
+        if cycle >= first_cycle:
+            lead = begin + DELAY
+            positive.append({"lead": lead, "trail": lead + 0.5 * PERIOD, "rise_edge": 8 * NS, "fall_edge": 8 * NS})
+            negative.append({"lead": lead + 0.5 * PERIOD, "trail": lead + PERIOD,
+                             "rise_edge": 8 * NS, "fall_edge": 8 * NS})
+    positive[0]["lead"] += first_change
+    first_lead = positive[0]["lead"] if first_change <= 0 else negative[0]["lead"]
+    return in1, in2, positive, negative, first_lead - release
+
+
+@pytest.mark.parametrize("first_change, quiet", [(-2 * NS, 0.0), (5 * NS, 1000 * AMPLITUDE)])
+def test_first_pulse_from_rest_at_half_duty(tmp_path, first_change, quiet):
+    # 2 ns longer from rest is the first valid pulse; 5 ns shorter is cut, so the next one is,
+    # and the cut pulse then lies in the wake-up span
+    in1, in2, positive, negative, expected = half_duty_wake(RELEASE, 0, first_change)
+    pd = levels(VDD, [(RELEASE, 0.0)], INPUT_EDGE)
+    stop = RELEASE + 5 * PERIOD
+    figures = wake(build(tmp_path / "wake.dat", positive, negative, in1, in2, stop, pd=pd))
+    assert figures["wake_ns"] == pytest.approx(expected / NS, abs=1e-3)
+    assert figures["quiet_mv"] == pytest.approx(quiet, abs=1e-3)
+
+
+@pytest.mark.parametrize("worse", ["long", "cut"])
+@pytest.mark.parametrize("order", ["long first", "cut first"])
+def test_half_duty_wake_time_is_the_worse_release(tmp_path, worse, order):
+    # the release named worse answers one cycle later, so its own choice decides wake_ns
+    cases = {"long": -2 * NS, "cut": 5 * NS}
+    names = ["long", "cut"] if order == "long first" else ["cut", "long"]
+    release_2 = RELEASE + 5 * PERIOD + 300 * NS
+    columns, firsts = [[], [], [], []], []
+    for name, release in zip(names, (RELEASE, release_2)):
+        *case, first = half_duty_wake(release, 1 if name == worse else 0, cases[name])
+        columns = [old + new for old, new in zip(columns, case)]
+        firsts.append(first)
+    in1, in2, positive, negative = columns
+    pd = levels(VDD, [(RELEASE, 0.0), (RELEASE + 5 * PERIOD, VDD), (release_2, 0.0)], INPUT_EDGE)
+    stop = release_2 + 5 * PERIOD
+    figures = wake(build(tmp_path / "wake.dat", positive, negative, sorted(in1), sorted(in2), stop, pd=pd))
+    assert firsts[0] != firsts[1]
+    assert figures["wake_ns"] == pytest.approx(max(firsts) / NS, abs=1e-3)
+
+
+# refresh
+
+CLOCK = 35.714 * NS
+EN_FALL = START + 2 * PERIOD + 500 * NS
+EN_RISE = EN_FALL + 4 * CLOCK
+
+
+def refresh_case(command_at, pulse=True, pulse_end=None, polarity=+1):
+    # two burst cycles, EN low for four clocks, then one IN1 command at command_at
+    in1, in2 = burst_commands(cycles=2)
+    positive, negative = burst_pulses(cycles=2)
+    in1 += [(command_at, VDD), (command_at + 0.4 * PERIOD, 0.0)]
+    if pulse:
+        lead = command_at + DELAY
+        trail = lead + 0.4 * PERIOD if pulse_end is None else pulse_end
+        answer = {"lead": lead, "trail": trail, "rise_edge": 8 * NS, "fall_edge": 8 * NS}
+        (positive if polarity > 0 else negative).append(answer)
+    en = levels(VDD, [(EN_FALL, 0.0), (EN_RISE, VDD)], INPUT_EDGE)
+    return positive, negative, in1, in2, en
+
+
+def refresh(path):
+    result, figures = run("refresh", "--file", path)
+    assert result.returncode == 0, result.stderr
+    return result, figures
+
+
+def test_refresh_clean(tmp_path):
+    # a command 5 ns after EN rises is answered, one while EN is low is not
+    positive, negative, in1, in2, en = refresh_case(EN_RISE + 5 * NS)
+    in1 += [(EN_FALL + CLOCK, VDD), (EN_FALL + CLOCK + 60 * NS, 0.0)]
+    stop = EN_RISE + PERIOD + 200 * NS
+    _, figures = refresh(build(tmp_path / "refresh.dat", positive, negative, sorted(in1), in2, stop, en=en))
+    assert figures["unexpected"] == 0
+    assert figures["dead_ns"] == pytest.approx(3.5 - GATE_EDGE_LOSS / NS, abs=1e-4)
+
+
+@pytest.mark.parametrize("command_at", [EN_FALL + CLOCK, EN_RISE - 20 * NS])
+def test_refresh_pulse_while_enable_is_low_is_unexpected(tmp_path, command_at):
+    positive, negative, in1, in2, en = refresh_case(command_at)
+    stop = EN_RISE + PERIOD + 200 * NS
+    result, figures = refresh(build(tmp_path / "refresh.dat", positive, negative, in1, in2, stop, en=en))
+    assert figures["unexpected"] == 1
+    assert "unexpected positive excursion" in result.stderr
+
+
+def test_refresh_pulse_starting_after_enable_belongs_to_its_window(tmp_path):
+    # The window opens when EN rises, so a pulse that starts after that counts as expected
+    # even when its command rose 3 ns before EN, which the input gate should refuse.
+    positive, negative, in1, in2, en = refresh_case(EN_RISE - 3 * NS)
+    stop = EN_RISE + PERIOD + 200 * NS
+    _, figures = refresh(build(tmp_path / "refresh.dat", positive, negative, in1, in2, stop, en=en))
+    assert figures["unexpected"] == 0
+
+
+@pytest.mark.parametrize("after, count", [(30 * NS, 0), (50 * NS, 1)])
+def test_refresh_pulse_cut_by_enable(tmp_path, after, count):
+    # EN falls 5 ns into the command, and the pulse may run on for 40 ns after that
+    positive, negative, in1, in2, en = refresh_case(EN_FALL - 5 * NS, pulse_end=EN_FALL + after - 4 * NS)
+    stop = EN_RISE + 200 * NS
+    _, figures = refresh(build(tmp_path / "refresh.dat", positive, negative, in1, in2, stop, en=en))
+    assert figures["unexpected"] == count
+
+
+def test_refresh_wrong_polarity_is_unexpected(tmp_path):
+    positive, negative, in1, in2, en = refresh_case(EN_RISE + 5 * NS, polarity=-1)
+    stop = EN_RISE + PERIOD + 200 * NS
+    _, figures = refresh(build(tmp_path / "refresh.dat", positive, negative, in1, in2, stop, en=en))
+    assert figures["unexpected"] == 1
+
+
+@pytest.mark.parametrize("gap_p, gap_n", [(3.0, 2.0), (2.0, 3.0)])
+def test_refresh_dead_time_least_over_both_legs(tmp_path, gap_p, gap_n):
+    positive, negative, in1, in2, en = refresh_case(EN_RISE + 5 * NS)
+    stop = EN_RISE + PERIOD + 200 * NS
+    _, figures = refresh(build(tmp_path / "refresh.dat", positive, negative, in1, in2, stop, en=en,
+                               dead=(gap_p * NS, 4 * NS), dead_n=(4 * NS, gap_n * NS)))
+    assert figures["dead_ns"] == pytest.approx(min(gap_p, gap_n) - GATE_EDGE_LOSS / NS, abs=1e-4)
+
+
+def test_refresh_without_a_full_pulse_leaves_unexpected_out(tmp_path):
+    positive, negative, in1, in2, en = refresh_case(EN_RISE + 5 * NS)
+    for pulse in positive + negative:
+        pulse["amplitude"] = 0.5 * VDDH
+    stop = EN_RISE + PERIOD + 200 * NS
+    result, figures = refresh(build(tmp_path / "refresh.dat", positive, negative, in1, in2, stop, en=en))
+    assert "unexpected" not in figures
+    assert "dead_ns" in figures
+    assert "left out" in result.stderr
+
+
 # bad input
 
 @pytest.mark.parametrize("case, message", [
@@ -487,7 +675,7 @@ def test_release_without_valid_pulse(tmp_path):
     ("time_not_increasing.dat", "does not increase"),
     ("too_few_rows.dat", "rows"),
 ])
-@pytest.mark.parametrize("mode", [["burst", "--start", "400e-9"], ["wake"]])
+@pytest.mark.parametrize("mode", [["burst", "--start", "400e-9"], ["wake"], ["refresh"]])
 def test_bad_input_fails(case, message, mode):
     result, figures = run(*mode, "--file", CASES / case)
     assert result.returncode != 0
