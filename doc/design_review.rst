@@ -137,8 +137,9 @@ built is also listed in ``signoff/pending``.
      - serious
      - The sequencer drops EN one clock before LSET rises and keeps it low for
        two clocks after LSET falls.
-     - sequencer block bench (en_low_after_lset_ns). A transistor run that
-       sweeps a new command across the refresh is pending.
+     - sequencer block bench (en_low_after_lset_ns); refresh bench, a new
+       command at LSET rising, LSET falling, EN rising and 5 ns after EN rising,
+       at every corner (rows refresh_shoot_through and refresh_excursions).
    * - R2
      - Commands of a Gaussian-windowed burst can be narrower than a clock period
        and fall between two edges, so the refresh timer counts quiet clocks in
