@@ -176,6 +176,13 @@ def find_pulses(t, vd, vddh_level):
     return pulses
 
 
+def differential(table):
+    t = table["time"]
+    vd = table["outp"] - table["outn"]
+    vddh_level = float(np.mean(table["vddh"]))
+    return t, vd, vddh_level, find_pulses(t, vd, vddh_level)
+
+
 # harmonic content
 
 def dft_bin(t, v, start, end, harmonic, period):
@@ -292,10 +299,7 @@ def pulses_figure(table, pulses, vddh_level, start, period):
 
 
 def measure_burst(table, start, period):
-    t = table["time"]
-    vd = table["outp"] - table["outn"]
-    vddh_level = float(np.mean(table["vddh"]))
-    pulses = find_pulses(t, vd, vddh_level)
+    t, vd, vddh_level, pulses = differential(table)
     figures = {}
 
     figures["pulses"] = pulses_figure(table, pulses, vddh_level, start, period)
@@ -340,10 +344,7 @@ def measure_burst(table, start, period):
 # commands across the after-burst refresh
 
 def measure_refresh(table):
-    t = table["time"]
-    vd = table["outp"] - table["outn"]
-    vddh_level = float(np.mean(table["vddh"]))
-    pulses = find_pulses(t, vd, vddh_level)
+    t, vd, vddh_level, pulses = differential(table)
     figures = {}
 
     # a run with no full pulse at all would count nothing and look clean
@@ -373,10 +374,7 @@ def largest_output(table, start, end):
 
 
 def measure_wake(table):
-    t = table["time"]
-    vd = table["outp"] - table["outn"]
-    vddh_level = float(np.mean(table["vddh"]))
-    pulses = find_pulses(t, vd, vddh_level)
+    t, vd, vddh_level, pulses = differential(table)
     figures = {}
 
     releases = crossings(t, table["pd"], LOGIC_V, -1)

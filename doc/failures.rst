@@ -116,3 +116,24 @@ Shifter missed edges at the 3.6 V corners
    little more margin. The hold devices are now 0.3 by 12 um, and both are
    gated from the output buffer so that their gates do not load the latch
    nodes.
+
+Open failures
+-------------
+
+Leg-to-leg width spread under mismatch
+   With 30 mismatch samples at each corner, HD2 reaches -39.2 dBc (mean plus
+   three sigma) at tt and -36.2 dBc at fast, and the width difference reaches
+   1 ns. Block runs with mismatch at tt give a dead-time spread of 0.13 ns (one
+   sigma) in the non-overlap generator, against 0.02 ns for a shifter and
+   0.004 ns for a pre-driver, so the generators take most of the 0.4 ns three
+   sigma budget. The small trip inverters behind the timer ramps are the likely
+   cause. No fix has been made yet, and the rows are listed as pending.
+
+Mismatch runs that stop
+   25 of the 120 mismatch burst runs stop with ngspice's 'timestep too small',
+   at tt, fast and slow_cold, at varying times and mostly during a dead time.
+   Three other sets of tolerances were tried on two of those samples, and each
+   set cleared one and not the other, so the cause is taken to be a stiff node
+   in the circuit (a shifter gate that a falling kick drives below ground is the
+   first suspect) rather than the tolerances alone. The affected rows are listed
+   as pending until the cause is found.
