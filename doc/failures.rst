@@ -2,7 +2,11 @@ Design failures
 ===============
 
 Each entry is a failure met while the first circuit was built, with its cause
-and the fix that was made.
+and the fix that was made. A figure in an entry comes from the block testbench
+of that block (``signoff sim signoff/amrix.toml BENCH --corner CORNER``) at the
+corner given, and one for the whole macro from its burst, wake or refresh
+testbench the same way, unless the entry names the sign-off run of commit
+8d4c9e1.
 
 Bridge and pre-drivers
 ----------------------
@@ -121,19 +125,29 @@ Open failures
 -------------
 
 Leg-to-leg width spread under mismatch
-   With 30 mismatch samples at each corner, HD2 reaches -39.2 dBc (mean plus
-   three sigma) at tt and -36.2 dBc at fast, and the width difference reaches
-   1 ns. Block runs with mismatch at tt give a dead-time spread of 0.13 ns (one
-   sigma) in the non-overlap generator, against 0.02 ns for a shifter and
-   0.004 ns for a pre-driver, so the generators take most of the 0.4 ns three
-   sigma budget. The small trip inverters behind the timer ramps are the likely
-   cause. No fix has been made yet, and the rows are listed as pending.
+   In the sign-off run of commit 8d4c9e1, with 30 mismatch samples at each
+   corner, HD2 reaches -39.2 dBc (mean plus three sigma) at tt and -36.2 dBc
+   at fast, and the width difference reaches 1 ns. Block runs with mismatch at
+   tt give a dead-time spread of 0.13 ns (one sigma) in the non-overlap
+   generator, against 0.02 ns for a shifter and 0.004 ns for a pre-driver, so
+   the generators take most of the 0.4 ns three-sigma budget. The small trip
+   inverters behind the timer ramps are the likely cause. No fix has been made
+   yet, and the rows are listed as pending.
 
 Mismatch runs that stop
-   25 of the 120 mismatch burst runs stop with ngspice's 'timestep too small',
-   at tt, fast and slow_cold, at varying times and mostly during a dead time.
-   Three other sets of tolerances were tried on two of those samples, and each
-   set cleared one and not the other, so the cause is taken to be a stiff node
-   in the circuit (a shifter gate that a falling kick drives below ground is the
-   first suspect) rather than the tolerances alone. The affected rows are listed
-   as pending until the cause is found.
+   In the sign-off run of commit 8d4c9e1, 25 of the 120 mismatch burst runs
+   stopped with ngspice's 'timestep too small', at tt, fast and slow_cold, at
+   varying times and mostly during a dead time. Three other sets of tolerances
+   were tried on two of those samples, and each set cleared one sample and not
+   the other, so the cause is taken to be a stiff node in the circuit (a
+   shifter gate that a falling kick drives below ground is the first suspect)
+   rather than the tolerances alone. The affected rows are listed as pending
+   until the cause is found.
+
+Timing error from the loosened tolerances
+   The shifter's block testbench showed that a charge tolerance of 1 pC, the
+   value in spice.options that makes a burst run affordable, lets the time step
+   run across the shifter's internal edges and moves its falling delay by
+   0.12 ns. That testbench now sets chgtol=1e-15 and reltol=1e-4. The burst
+   testbench still runs at the looser tolerances, and its timing figures have
+   not been checked against a finer run.

@@ -101,7 +101,8 @@ Run the tests, the measurement tests and then the whole sign-off:
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is in `signoff/pending`, the list of open items, which CI prints.
 `make blocks` runs every block testbench at every corner and records the
-figures in `runs/blocks.txt`.
+figures in `runs/blocks.txt`. The record in the repository was made on the files
+of the commit that added it, and every block testbench ran at every corner.
 
 ## Repository
 
@@ -126,5 +127,8 @@ runs of the mismatch rows, whose sample count is fixed. The burst testbench was
 shortened once to 3.5 us for this reason, and the simulator tolerances were
 loosened (spice.options in `signoff/amrix.toml`), which made a run about five
 times faster. Those looser tolerances are also what lets about one mismatch run
-in five stop with a time step too small. On a machine with 2 cores the same run
+in five stop with a time step too small. The burst figures have not yet been
+checked against a run at the tighter tolerances. In the shifter's block
+testbench the looser charge tolerance moved the falling delay by 0.12 ns, so
+that testbench sets its own tighter tolerances. On a machine with 2 cores the same run
 would take about three hours.
