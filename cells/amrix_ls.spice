@@ -57,6 +57,11 @@ xlnb qb q VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 * preset
 * three times the latch pmos at full gate drive
 xpre qb SETH VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* The set gate is parked at ind while SETH is high (IN is high then), where a rising kick would
+* have left it. Left at vb, its first falling kick after a preset pulled vb down by up to 0.5 V,
+* three times as far as a later kick, and delayed an edge one dead time later by up to 0.6 ns.
+* minimum, it only parks the gate
+xpgs gs SETH ind VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 
 * output
 * minimum load on qb

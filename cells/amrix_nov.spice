@@ -19,15 +19,14 @@ xdnnb DN upon VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * pull-down off timer
 * The source runs from PB at all times and the reset shunts it while DN is high, so
 * the ramp starts clean. A series switch would kick PB through the large gate.
-* 3.3 uA at tt, 38 um2 for matching
-xtasrc ta PB VDD VDD sg13_lv_pmos w=6.5u l=5.8u ng=2 as=2.21p ad=1.24p ps=14.4u pd=7.26u
+* 5 uA at tt, 38 um2 for matching
+xtasrc ta PB VDD VDD sg13_lv_pmos w=8.2u l=4.6u ng=2 as=2.79p ad=1.56p ps=17.8u pd=8.96u
 * reset, holds ta low in power-down
 xtarst ta DN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 6 fF, 3.6 ns dead time at tt with the parasitics
-xtacap ta VSS cap_cmim w=2u l=2u
-* long channel for a steady trip point
-xtain1 tab ta VSS VSS sg13_lv_nmos w=0.6u l=0.26u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xtaip1 tab ta VDD VDD sg13_lv_pmos w=1.2u l=0.26u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* Trip inverter of 0.6 and 1.2 um2, because its threshold mismatch dominates the spread
+* of the dead time. Its gate is the whole ramp capacitance, so this timer has no cmim.
+xtain1 tab ta VSS VSS sg13_lv_nmos w=1.2u l=0.52u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xtaip1 tab ta VDD VDD sg13_lv_pmos w=2.4u l=0.52u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 * weak keeper, completes the ramp and loses to the reset
 xtakeep ta tab VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * minimum inverter
@@ -42,15 +41,16 @@ xupna UPB cmdi upm VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xupnb upm dnoff VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pull-up off timer
-* 4.7 uA at tt, 40 um2 for matching
-xtbsrc tb NB VSS VSS sg13_lv_nmos w=4.5u l=9u ng=2 as=1.53p ad=0.855p ps=10.4u pd=5.26u
+* 11 uA at tt, 40 um2 for matching
+xtbsrc tb NB VSS VSS sg13_lv_nmos w=6.8u l=5.9u ng=2 as=2.31p ad=1.29p ps=14.96u pd=7.56u
 * reset while the pull-up is asked on
 xtbrst tb UPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 10 fF, 3.7 ns dead time at tt with the parasitics
-xtbcap tb VSS cap_cmim w=2.6u l=2.6u
-* long channel for a steady trip point
-xtbin1 upoff tb VSS VSS sg13_lv_nmos w=0.6u l=0.26u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xtbip1 upoff tb VDD VDD sg13_lv_pmos w=1.2u l=0.26u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* About 23 fF. The ramp falls from VDD, so its length follows the supply. Keeping the
+* cmim above the gate load lets its slow corner cancel part of that.
+xtbcap tb VSS cap_cmim w=3.9u l=3.9u
+* trip inverter as in the other timer
+xtbin1 upoff tb VSS VSS sg13_lv_nmos w=1.2u l=0.52u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xtbip1 upoff tb VDD VDD sg13_lv_pmos w=2.4u l=0.52u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 * Weak keeper. It also holds tb low in power-down, when the source is off.
 xtbkeep tb upoff VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * minimum inverter
