@@ -1,4 +1,4 @@
-.PHONY: all rtl lint test check blocks burst clean
+.PHONY: all rtl lint test check blocks burst layout layout-png clean
 
 all: rtl
 
@@ -32,5 +32,14 @@ blocks: rtl
 burst: rtl
 	signoff sim signoff/amrix.toml burst --corner tt --samples 0
 
+# the matched core, drawn from the kit's PCells; rebuilt every time, since a fault patches its script
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/amrix_core.py -rd output=build/layout/amrix_core.gds
+
+layout-png: layout
+	$(KLAYOUT) -r layout/plot.py -rd gds=build/layout/amrix_core.gds -rd png=doc/amrix_core.png
+
 clean:
-	rm -rf build/rtl
+	rm -rf build/rtl build/layout

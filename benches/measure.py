@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 COLUMNS = ("time", "outp", "outn", "in1", "in2", "pd", "en", "gpp", "gnp", "gpn", "gnn", "vddh")
+CORE_COLUMNS = ("time", "cmdp", "cmdn", "hupbp", "hupbn", "hdnp", "hdnn", "vdd", "vddh")
 LOGIC_V = 0.6
 CONDUCT_V = 0.4
 BURST_PERIOD_S = 1 / 3.5e6
@@ -30,7 +31,7 @@ def note(message):
 
 # table
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     if not os.path.isfile(path):
         raise MeasureError(f"no such file: {path}")
     with open(path) as handle:
@@ -40,7 +41,7 @@ def read_table(path):
         raise MeasureError(f"{path} is empty")
 
     names = lines[0][1]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError(f"{path} lacks the column(s) {', '.join(missing)}")
     if names[0] != "time":
@@ -61,7 +62,7 @@ def read_table(path):
         raise MeasureError(f"{path} has {len(rows)} rows, at least {MIN_ROWS} are needed")
 
     data = np.array(rows)
-    table = {name: data[:, names.index(name)] for name in COLUMNS}
+    table = {name: data[:, names.index(name)] for name in columns}
     steps = np.diff(table["time"])
     if np.any(steps <= 0):
         row = int(np.argmax(steps <= 0)) + 2
@@ -441,6 +442,37 @@ def measure_wake(table):
     return figures
 
 
+# matched core
+
+def leg_delays(t, command, pull_up, pull_down, start, vdd, vddh):
+    """Command rise to the 50 % fall of the pull-up shifter's output, and command fall to the 50 % rise of
+    the pull-down shifter's output, for the first command after start."""
+    rise = first_after(crossings(t, command, vdd / 2, +1), start)
+    if rise is None:
+        raise MeasureError(f"no rising command edge after {start * 1e9:g} ns")
+    fall = first_after(crossings(t, command, vdd / 2, -1), rise)
+    if fall is None:
+        raise MeasureError(f"the command that rises at {rise * 1e9:.3f} ns never falls")
+    lead = first_after(crossings(t, pull_up, vddh / 2, -1), rise)
+    if lead is None or lead > fall:
+        raise MeasureError(f"the pull-up shifter's output does not fall during the command at {rise * 1e9:.3f} ns")
+    trail = first_after(crossings(t, pull_down, vddh / 2, +1), fall)
+    if trail is None:
+        raise MeasureError(f"the pull-down shifter's output does not rise after {fall * 1e9:.3f} ns")
+    return lead - rise, trail - fall
+
+
+def measure_core(table, start):
+    t = table["time"]
+    vdd, vddh = float(np.median(table["vdd"])), float(np.median(table["vddh"]))
+    lead_p, trail_p = leg_delays(t, table["cmdp"], table["hupbp"], table["hdnp"], start, vdd, vddh)
+    lead_n, trail_n = leg_delays(t, table["cmdn"], table["hupbn"], table["hdnn"], start, vdd, vddh)
+    lead, trail = lead_n - lead_p, trail_n - trail_p
+    return {"lead_p_ns": lead_p * 1e9, "lead_n_ns": lead_n * 1e9, "trail_p_ns": trail_p * 1e9,
+            "trail_n_ns": trail_n * 1e9, "lead_skew_ns": lead * 1e9, "trail_skew_ns": trail * 1e9,
+            "skew_ns": (lead if abs(lead) >= abs(trail) else trail) * 1e9}
+
+
 # command line
 
 def table_path(name, default):
@@ -453,7 +485,7 @@ def table_path(name, default):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Figures of the Amrix burst, wake and refresh benches from a wrdata table. A relative"
+        description="Figures of the Amrix burst, wake, refresh and core benches from a wrdata table. A relative"
                     " --file is read from $SIGNOFF_DIR when that is set.")
     modes = parser.add_subparsers(dest="mode", required=True)
     burst = modes.add_parser("burst")
@@ -464,11 +496,17 @@ def main(argv=None):
     wake.add_argument("--file")
     refresh = modes.add_parser("refresh")
     refresh.add_argument("--file")
+    core = modes.add_parser("core")
+    core.add_argument("--start", type=float, required=True, help="time after the preset, s")
+    core.add_argument("--file")
     arguments = parser.parse_args(argv)
 
     try:
-        table = read_table(table_path(arguments.file, f"{arguments.mode}.dat"))
-        if arguments.mode == "burst":
+        columns = CORE_COLUMNS if arguments.mode == "core" else COLUMNS
+        table = read_table(table_path(arguments.file, f"{arguments.mode}.dat"), columns)
+        if arguments.mode == "core":
+            figures = measure_core(table, arguments.start)
+        elif arguments.mode == "burst":
             figures = measure_burst(table, arguments.start, arguments.period)
         elif arguments.mode == "wake":
             figures = measure_wake(table)

@@ -11,13 +11,4 @@ xlsdp DNP VB SETHD HDNP VDD VDDH VSS amrix_ls
 xlsdn DNN VB SETHD HDNN VDD VDDH VSS amrix_ls
 xlsun UPBN VB SETHU HUPBN VDD VDDH VSS amrix_ls
 
-* wire, about 30 um from each non-overlap cell to its shifters
-cwdnp DNP VSS 4f
-cwupbp UPBP VSS 4f
-cwdnn DNN VSS 4f
-cwupbn UPBN VSS 4f
-* wire, VB and the presets run along the shifter row
-cwvb VB VSS 15f
-cwsethu SETHU VSS 10f
-cwsethd SETHD VSS 10f
 .ends amrix_core

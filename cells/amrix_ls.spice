@@ -13,11 +13,23 @@ xi2p ind inb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 
 * coupling capacitors
 * The set side is smaller than the reset side. That trims the rising delay onto the falling one,
-* which also waits for the latch pmos to pull qb up.
-* about 40 fF, a 0.84 V kick at tt
-xcs ind gs cap_cmim w=5u l=5u
-* about 55 fF, a 0.86 V kick at tt
-xcr inb gr cap_cmim w=6u l=6u
+* which also waits for the latch pmos to pull qb up. Each is a count of the core's 2.22 um unit
+* (7.75 fF) as drawn, an instance a unit so that every unit has its own mismatch draw. The top
+* plate, written first, is the gate node.
+* five units, 38.7 fF, within 1.2 % of the 38.3 fF sized for a 0.84 V kick at tt
+xcs1 gs ind cap_cmim w=2.22u l=2.22u
+xcs2 gs ind cap_cmim w=2.22u l=2.22u
+xcs3 gs ind cap_cmim w=2.22u l=2.22u
+xcs4 gs ind cap_cmim w=2.22u l=2.22u
+xcs5 gs ind cap_cmim w=2.22u l=2.22u
+* seven units, 54.2 fF, within 1.3 % of the 55.0 fF sized for a 0.86 V kick at tt
+xcr1 gr inb cap_cmim w=2.22u l=2.22u
+xcr2 gr inb cap_cmim w=2.22u l=2.22u
+xcr3 gr inb cap_cmim w=2.22u l=2.22u
+xcr4 gr inb cap_cmim w=2.22u l=2.22u
+xcr5 gr inb cap_cmim w=2.22u l=2.22u
+xcr6 gr inb cap_cmim w=2.22u l=2.22u
+xcr7 gr inb cap_cmim w=2.22u l=2.22u
 
 * gate clamps to vb
 * Each turns on before its own gate is kicked down, so a falling kick is pulled back toward vb

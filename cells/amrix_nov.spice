@@ -47,7 +47,10 @@ xtbsrc tb NB VSS VSS sg13_lv_nmos w=6.8u l=5.9u ng=2 as=2.31p ad=1.29p ps=14.96u
 xtbrst tb UPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * About 23 fF. The ramp falls from VDD, so its length follows the supply. Keeping the
 * cmim above the gate load lets its slow corner cancel part of that.
-xtbcap tb VSS cap_cmim w=3.9u l=3.9u
+* three of the core's 2.22 um units as drawn, 23.2 fF, within 0.9 % of the 23.4 fF first sized
+xtbcap1 tb VSS cap_cmim w=2.22u l=2.22u
+xtbcap2 tb VSS cap_cmim w=2.22u l=2.22u
+xtbcap3 tb VSS cap_cmim w=2.22u l=2.22u
 * trip inverter as in the other timer
 xtbin1 upoff tb VSS VSS sg13_lv_nmos w=1.2u l=0.52u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xtbip1 upoff tb VDD VDD sg13_lv_pmos w=2.4u l=0.52u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u

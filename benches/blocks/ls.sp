@@ -1,4 +1,5 @@
-amrix_ls level shifter with amrix_bias
+amrix_ls schematic figures: level shifter with amrix_bias
+.include ../../cells/amrix_ls.spice
 
 * supplies, the shifter under test on its own vddh source
 vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
-amrix_nov dead times, short commands and copy-to-copy skew
+amrix_nov schematic figures: dead times, short commands and copy-to-copy skew
+.include ../../cells/amrix_nov.spice
 vh vddh 0 {vddh}
 vl vdd 0 {vdd}
 vref vref 0 {vdd}
