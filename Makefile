@@ -16,7 +16,7 @@ test:
 	python3 -m pytest -q tests
 
 # every configuration is run whole, and a failed one fails the target after the others ran
-check: rtl test
+check: rtl layout test
 	status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -25,11 +25,11 @@ check: rtl test
 	exit $$status
 
 # block benches at every corner, recorded in runs/blocks.txt
-blocks: rtl
+blocks: rtl layout
 	benches/blocks/run_all.sh
 
 # the standard burst at typical
-burst: rtl
+burst: rtl layout
 	signoff sim signoff/amrix.toml burst --corner tt --samples 0
 
 # the matched core, drawn from the kit's PCells; rebuilt every time, since a fault patches its script

@@ -22,20 +22,12 @@ xlbuf lset lseti vdd 0 sg13g2_buf_1
 
 xbias ibias pd lset nb pb vb sethu sethd vdd vddh 0 amrix_bias
 
-* loads: both non-overlap cells with no command and the four shifters of the row
-xnovp 0 nb pb dnp upbp vdl 0 amrix_nov
-xnovn 0 nb pb dnn upbn vdl 0 amrix_nov
-xlsup upbp vb sethu hupbp vdl vdhl 0 amrix_ls
-xlsdp dnp vb sethd hdnp vdl vdhl 0 amrix_ls
-xlsdn dnn vb sethd hdnn vdl vdhl 0 amrix_ls
-xlsun upbn vb sethu hupbn vdl vdhl 0 amrix_ls
+* load: the extracted core with no command, its wiring on vb and the presets included
+xcore 0 0 nb pb vb sethu sethd hupbp hdnp hupbn hdnn vdl vdhl 0 amrix_core
 
-* wire
+* wire to the core
 cwnb nb 0 10f
 cwpb pb 0 10f
-cwvb vb 0 15f
-cwsethu sethu 0 10f
-cwsethd sethd 0 10f
 
 .control
 save v(vdd) v(vddh) v(pd) v(nb) v(pb) v(vb) v(sethu) v(sethd) i(vdd) i(vddh) i(vib)

@@ -1,4 +1,5 @@
-amrix_in delays, overlap refusal and enable gates
+amrix_in delays, overlap refusal and enable gates, into the non-overlap schematic
+.include ../../cells/amrix_nov.spice
 vh vddh 0 {vddh}
 vl vdd 0 {vdd}
 vref vref 0 {vdd}

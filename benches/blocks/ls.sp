@@ -53,7 +53,9 @@ cwsethd sethd 0 10f
 save v(vdd) v(vddh) v(in) v(out) v(vb) i(vhdut)
 * The shared charge tolerance of 1 pC lets the time step run across the shifter's internal
 * edges, which moved the falling delay by 0.12 ns. Tighter tolerances here match a 5 ps step.
-option chgtol=1e-15 reltol=1e-4
+* Once the capacitors were split into units, the operating point failed at fast; a 1 Tohm shunt
+* on every node lets it converge.
+option chgtol=1e-15 reltol=1e-4 rshunt=1e12
 tran 0.2n 1800n
 let half = v(vdd)[0]/2
 let halfh = v(vddh)[0]/2

@@ -32,8 +32,8 @@ delays equal.
 
 ## Results
 
-All figures below are from the transistor schematic with estimated wire loads
-(no layout is extracted yet), with the sequencer co-simulated, from one run of
+All figures below are from the transistor schematic with estimated wire loads,
+made before amrix_core was drawn, with the sequencer co-simulated, from one run of
 `signoff run signoff/amrix.toml` on commit 8d4c9e1 in a clean clone (report in
 build/signoff/amrix/report.json of that run). Nominal figures are the plain run
 at each corner. The mismatch rows take 30 fixed-seed samples at each corner.
@@ -67,9 +67,9 @@ time varies by 0.13 ns (one sigma) at tt against 0.02 ns for a shifter and
 0.004 ns for a pre-driver. The idle and power-down currents leave out the
 sequencer's own flip-flops, because d_cosim draws no supply current.
 
-The model, the sequencer's own bench and reset test, its layout flow, the
-layout of amrix_core, the planted faults and the datasheet are not built yet
-and are listed in `signoff/pending`.
+The model, the sequencer's own bench and reset test, its layout flow, three of
+the four planted faults and the datasheet are not built yet and are listed in
+`signoff/pending`.
 
 ## Ports
 
@@ -113,7 +113,8 @@ of the commit that added it, and every block testbench ran at every corner.
 | benches | The testbenches of the whole macro (burst, wake, power) and the measurement code. |
 | benches/blocks | Block testbenches, run at each corner by `make blocks`. |
 | signoff | The sign-off configuration, the copy of the locked limits and the open items. |
-| tests | Tests of the measurement code, with their inputs in tests/cases. |
+| layout | The KLayout script that draws amrix_core from the kit's PCells, and the one that plots it. |
+| tests | Tests of the measurement code, with their inputs in tests/cases, and the planted faults. |
 | doc | The design review table and the notes on design failures. |
 | runs | Recorded results. |
 
