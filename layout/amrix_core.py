@@ -665,7 +665,6 @@ def core(layout):
     top.label("m1", 300, row_y + up.rails["VSS"] - 300, "VSS")
     top.label("m2", 300, row_y + sum(up.rails["VDDH"]) // 2, "VDDH")
     top.label("m2", 300, row_y + sum(up.rails["VDD"]) // 2, "VDD")
-    top.width, top.height = width, row_y + up.height
     return top
 
 
@@ -681,4 +680,5 @@ if __name__ == "__main__":
         raise RuntimeError(f"{len(problems)} shapes of different nets too close")
     os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
     layout.write(target)
-    print(f"{target}: {drawn.width / 1000:.2f} x {drawn.height / 1000:.2f} um")
+    box = drawn.cell.dbbox()
+    print(f"{target}: {box.width():.2f} x {box.height():.2f} um")

@@ -71,6 +71,66 @@ The model, the sequencer's own bench and reset test, its layout flow, three of
 the four planted faults and the datasheet are not built yet and are listed in
 `signoff/pending`.
 
+## Matched core
+
+amrix_core is drawn by `layout/amrix_core.py` from the kit's PCells. `make layout`
+writes build/layout/amrix_core.gds, which is not committed, and `make layout-png`
+plots it into doc/amrix_core.png. The four level shifters sit in one row, in the
+same orientation, with a dummy shifter at each end. The two non-overlap cells sit
+below the row, each under the two shifters of its own leg and in the same
+orientation, so every route of leg N is the route of leg P moved by two shifter
+pitches. Each MIM capacitor of the core is a count of one 2.22 um unit (7.75 fF):
+five units for a shifter's set capacitor, seven for its reset capacitor and three
+for the pull-up off timer. VB, SETHU and SETHD run along the shifter row, and every
+port is labelled on metal in the top cell. The core measures 269.5 um by 48.9 um
+(13,170 um2).
+
+Inside each cell the devices stand in two rows about a channel of third-metal
+tracks. The timer ramps and the shifter gate nodes are kept short and away from
+nodes that move against them, because their wiring adds to the capacitance that
+sets the dead time and divides the shifter's kick. Extraction still adds 5 to 7 fF
+to each of them.
+
+`signoff/amrix_core.toml` judges the core alone: DRC, LVS, extraction, the layout
+fault, and one row, the delay of leg N minus that of leg P from each command to
+its shifter output (benches/core.sp), over 30 mismatch samples at each corner.
+The figures below are from `signoff run signoff/amrix_core.toml -j 2` on commit
+d50a0f6, whose verdict was SIGNOFF PASS. The row's 120 runs took 2,210 s on
+2 cores.
+
+| Row | Limit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| Leg skew, mean - 3 sigma to mean + 3 sigma, ns | within 0.29 | -0.135 to 0.179 | -0.211 to 0.187 | -0.128 to 0.182 | -0.230 to 0.184 |
+
+The nominal delays of the same bench (`signoff sim signoff/amrix_core.toml core
+--samples 0`, with and without `--schematic`) show what the wiring costs:
+
+| Leg P delay, ns | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| Command rise to pull-up shifter output, extracted | 6.18 | 7.34 | 5.60 | 6.97 |
+| Command rise to pull-up shifter output, schematic | 4.77 | 5.31 | 4.52 | 5.19 |
+| Command fall to pull-down shifter output, extracted | 6.48 | 7.59 | 6.21 | 6.78 |
+| Command fall to pull-down shifter output, schematic | 5.02 | 5.59 | 4.99 | 4.96 |
+
+Every bench of `signoff/amrix.toml` simulates the extracted core. The block
+testbenches of the non-overlap cell and the shifter, and the non-overlap load of
+the input stage's, simulate the schematics, and the bias testbench loads the bias
+with the extracted core. The standard burst at tt (`signoff sim signoff/amrix.toml
+burst --corner tt --samples 0`, commit 7c1544c) gave:
+
+| Figure | Schematic | Extracted core | Extracted core, reltol 1e-4 and chgtol 1e-15 |
+|---|---|---|---|
+| pulses | 16 | 16 | 16 |
+| hd2_dbc | -79.9 | -70.7 | -117.4 |
+| width_diff_ns | -0.024 | -0.050 | -0.001 |
+| rise_ns | 5.88 | 5.87 | 5.87 |
+| fall_ns | 5.81 | 5.81 | 5.84 |
+| dead_ns | 2.58 | 2.75 | 3.02 |
+
+The last column ran with the tolerances of the core's own configuration and took
+19 minutes. Its difference from the middle one is numerical error of the looser
+tolerances in `signoff/amrix.toml`.
+
 ## Ports
 
 | Port | Domain | Direction | Description |
@@ -133,3 +193,7 @@ checked against a run at the tighter tolerances. In the shifter's block
 testbench the looser charge tolerance moved the falling delay by 0.12 ns, so
 that testbench sets its own tighter tolerances. On a machine with 2 cores the same run
 would take about three hours.
+
+The core's configuration adds its row's 120 runs of about 30 s each (one at tt
+took 30 s), 2,210 s on 2 cores, so about 9 minutes of 8 cores. Their tolerances
+are tight, since reltol 5e-4 moved the skew of a sample by up to 11 ps.
