@@ -1,4 +1,4 @@
-.PHONY: all rtl lint test check blocks burst clean
+.PHONY: all rtl lint test check blocks burst accuracy clean
 
 all: rtl
 
@@ -27,6 +27,10 @@ check: rtl test
 # block benches at every corner, recorded in runs/blocks.txt
 blocks: rtl
 	benches/blocks/run_all.sh
+
+# simulator options against a fine run on the same samples, recorded in runs/accuracy.txt
+accuracy: rtl
+	python3 benches/accuracy.py
 
 # the standard burst at typical
 burst: rtl

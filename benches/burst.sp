@@ -21,7 +21,7 @@ vclk clk_s 0 pulse(0 {vdd} 5n 1n 1n 16.857n 35.714n)
 rclk clk_s clk 500
 
 * power-down: released at 20 ns, raised again 20 ns into the last IN1 pulse
-vpd pd_s 0 pwl(0 {vdd} 19.5n {vdd} 20.5n 0 3299.5n 0 3300.5n {vdd})
+vpd pd_s 0 pwl(0 {vdd} 19.5n {vdd} 20.5n 0 3079.5n 0 3080.5n {vdd})
 rpd pd_s pd 500
 
 * standard burst from 260 ns, 0.4 T commands, IN2 half a period after IN1
@@ -29,12 +29,14 @@ vin1b in1_b 0 pulse(0 {vdd} 260n 1n 1n 113.29n {period} 8)
 vin2b in2_b 0 pulse(0 {vdd} 402.857n 1n 1n 113.29n {period} 8)
 
 * bad input: glitches of 2, 5 and 12 ns on each input, 30 ns of overlap, and the pulse that PD cuts
-vin1g in1_s in1_b pwl(0 0 2650n 0 2651n {vdd} 2652n {vdd} 2653n 0
-+ 2720n 0 2721n {vdd} 2725n {vdd} 2726n 0 2790n 0 2791n {vdd} 2802n {vdd} 2803n 0
-+ 3070n 0 3071n {vdd} 3150n {vdd} 3151n 0 3280n 0 3281n {vdd} 3394.3n {vdd} 3395.3n 0)
-vin2g in2_s in2_b pwl(0 0 2860n 0 2861n {vdd} 2862n {vdd} 2863n 0
-+ 2930n 0 2931n {vdd} 2935n {vdd} 2936n 0 3000n 0 3001n {vdd} 3012n {vdd} 3013n 0
-+ 3120n 0 3121n {vdd} 3200n {vdd} 3201n 0)
+* Each event starts about 45 ns after the one before has ended, so that every output excursion
+* falls within its own command and the 40 ns that the measurement allows after it.
+vin1g in1_s in1_b pwl(0 0 2560n 0 2561n {vdd} 2562n {vdd} 2563n 0
++ 2610n 0 2611n {vdd} 2615n {vdd} 2616n 0 2660n 0 2661n {vdd} 2672n {vdd} 2673n 0
++ 2880n 0 2881n {vdd} 2960n {vdd} 2961n 0 3060n 0 3061n {vdd} 3174.3n {vdd} 3175.3n 0)
+vin2g in2_s in2_b pwl(0 0 2720n 0 2721n {vdd} 2722n {vdd} 2723n 0
++ 2770n 0 2771n {vdd} 2775n {vdd} 2776n 0 2820n 0 2821n {vdd} 2832n {vdd} 2833n 0
++ 2930n 0 2931n {vdd} 3010n {vdd} 3011n 0)
 rin1 in1_s in1 500
 rin2 in2_s in2 500
 
@@ -48,7 +50,7 @@ cpadn outn 0 1p
 
 .control
 save v(outp) v(outn) v(in1) v(in2) v(pd) v(xdut.en) v(xdut.gpp) v(xdut.gnp) v(xdut.gpn) v(xdut.gnn) v(vddh)
-tran 1n 3500n
+tran 1n 3280n
 set wr_singlescale
 set wr_vecnames
 let outp = v(outp)

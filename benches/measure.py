@@ -63,9 +63,16 @@ def read_table(path):
     data = np.array(rows)
     table = {name: data[:, names.index(name)] for name in COLUMNS}
     steps = np.diff(table["time"])
-    if np.any(steps <= 0):
-        row = int(np.argmax(steps <= 0)) + 2
+    if np.any(steps < 0):
+        row = int(np.argmax(steps < 0)) + 2
         raise MeasureError(f"{path}: time does not increase at data row {row}")
+
+    # ngspice can place two points closer together than wrdata prints, so of two rows
+    # with the same time only the later one is kept
+    keep = np.append(steps > 0, True)
+    table = {name: values[keep] for name, values in table.items()}
+    if len(table["time"]) < MIN_ROWS:
+        raise MeasureError(f"{path} has {len(table['time'])} distinct times, at least {MIN_ROWS} are needed")
     return table
 
 
@@ -121,6 +128,7 @@ class Pulse:
         self.fall = None
         self.width = None
         self.lead_half = None
+        self.trail_half = None
         self.from_rest = True
 
 
@@ -169,6 +177,8 @@ def find_pulses(t, vd, vddh_level):
             fall10 = first_after(cross(0.1, -1), fall90[-1])
             if fall10 is not None:
                 pulse.fall = fall10 - fall90[-1]
+        if fall50.size:
+            pulse.trail_half = fall50[-1]
         if rise50.size:
             pulse.lead_half = rise50[0]
             if fall50.size:
@@ -298,6 +308,23 @@ def pulses_figure(table, pulses, vddh_level, start, period):
     return correct - unexpected
 
 
+def edge_delays(table, pulses, name):
+    # Each pulse is timed from the command that is high at its leading crossing: the
+    # leading crossing from the command's rising edge, the trailing one from its falling edge.
+    t = table["time"]
+    commands = intervals_above(t, table[name], LOGIC_V)
+    leads, trails = [], []
+    for pulse in pulses:
+        earlier = [command for command in commands if command[0] <= pulse.lead_half]
+        if not earlier or not earlier[-1][0] <= pulse.lead_half <= earlier[-1][1] <= pulse.trail_half:
+            note(f"the pulse at {pulse.lead_half * 1e9:.1f} ns has no {name} command around its leading edge")
+            return None
+        command_start, command_end = earlier[-1]
+        leads.append(pulse.lead_half - command_start)
+        trails.append(pulse.trail_half - command_end)
+    return float(np.mean(leads)), float(np.mean(trails))
+
+
 def measure_burst(table, start, period):
     t, vd, vddh_level, pulses = differential(table)
     figures = {}
@@ -333,6 +360,15 @@ def measure_burst(table, start, period):
             figures["srdp_pct"] = 100 * abs(np.mean(rises) - np.mean(falls)) / np.mean(falls)
             figures["width_diff_ns"] = (np.mean([pulse.width for pulse in positive])
                                         - np.mean([pulse.width for pulse in negative])) * 1e9
+
+            # leg timing from the command edges at the input pins
+            delays = {"p": edge_delays(table, positive, "in1"), "n": edge_delays(table, negative, "in2")}
+            if None in delays.values():
+                note("lead_p_ns, trail_p_ns, lead_n_ns and trail_n_ns are left out")
+            else:
+                for leg, (lead, trail) in delays.items():
+                    figures[f"lead_{leg}_ns"] = lead * 1e9
+                    figures[f"trail_{leg}_ns"] = trail * 1e9
 
     dead = dead_figure(table)
     if dead is not None:

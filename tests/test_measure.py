@@ -213,6 +213,45 @@ def test_hd2_of_shifted_negative_pulse(tmp_path, shift):
     assert figures["width_diff_ns"] == pytest.approx(0, abs=1e-4)
 
 
+# burst: leg timing
+
+@pytest.mark.parametrize("shift", [3 * NS, -2 * NS])
+def test_leg_edge_times(tmp_path, shift):
+    # positive pulses end 2 ns late, negative ones start shift late and end 1 ns early
+    width = 0.4 * PERIOD
+    positive, negative = burst_pulses(width_p=width + 2 * NS, width_n=width - shift - 1 * NS, shift_n=shift)
+    figures = burst(build(tmp_path / "burst.dat", positive, negative, *burst_commands(), STOP))
+    assert figures["lead_p_ns"] == pytest.approx(DELAY / NS, abs=1e-4)
+    assert figures["trail_p_ns"] == pytest.approx(DELAY / NS + 2, abs=1e-4)
+    assert figures["lead_n_ns"] == pytest.approx((DELAY + shift) / NS, abs=1e-4)
+    assert figures["trail_n_ns"] == pytest.approx(DELAY / NS - 1, abs=1e-4)
+
+
+@pytest.mark.parametrize("cycle", [1, 6])
+def test_leg_edge_times_are_means(tmp_path, cycle):
+    positive, negative = burst_pulses()
+    # one pulse of six in the window leads by 3 ns more
+    positive[cycle]["lead"] += 3 * NS
+    figures = burst(build(tmp_path / "burst.dat", positive, negative, *burst_commands(), STOP))
+    assert figures["lead_p_ns"] == pytest.approx(DELAY / NS + 0.5, abs=1e-4)
+    assert figures["trail_p_ns"] == pytest.approx(DELAY / NS, abs=1e-4)
+    assert figures["lead_n_ns"] == pytest.approx(DELAY / NS, abs=1e-4)
+
+
+def test_pulse_without_its_command_leaves_leg_timing_out(tmp_path):
+    positive, negative = burst_pulses()
+    in1, in2 = burst_commands()
+    # the IN1 command of cycle 3 is missing, its pulse is not
+    del in1[6:8]
+    result, figures = run("burst", "--start", START, "--file",
+                          build(tmp_path / "burst.dat", positive, negative, in1, in2, STOP))
+    assert result.returncode == 0, result.stderr
+    for name in ("lead_p_ns", "trail_p_ns", "lead_n_ns", "trail_n_ns"):
+        assert name not in figures
+    assert "width_diff_ns" in figures
+    assert "left out" in result.stderr
+
+
 # burst: edges
 
 @pytest.mark.parametrize("rise_edge, fall_edge", [(6 * NS, 10 * NS), (10 * NS, 6 * NS)])
@@ -681,6 +720,19 @@ def test_bad_input_fails(case, message, mode):
     assert result.returncode != 0
     assert message in result.stderr
     assert figures == {}
+
+
+def test_repeated_time_keeps_the_later_row(tmp_path):
+    positive, negative = burst_pulses()
+    path = build(tmp_path / "burst.dat", positive, negative, *burst_commands(), STOP)
+    clean = burst(path)
+    # a row repeated mid-edge, as wrdata prints two points closer than its precision
+    lines = path.read_text().splitlines()
+    middle = next(number for number, line in enumerate(lines[1:], 1)
+                  if float(line.split()[0]) > START + 2 * PERIOD + DELAY)
+    lines.insert(middle, lines[middle - 1])
+    path.write_text("\n".join(lines) + "\n")
+    assert burst(path) == clean
 
 
 def test_real_wrdata_table_is_read():

@@ -39,7 +39,8 @@ cwsethd sethd 0 10f
 
 .control
 save v(vdd) v(vddh) v(pd) v(nb) v(pb) v(vb) v(sethu) v(sethd) i(vdd) i(vddh) i(vib)
-* The shared charge tolerance of 1 pC hides the 0.27 ns by which sethu leads sethd.
+* Tighter than the shared options. A charge tolerance of 1 pC hid the 0.27 ns by which sethu
+* leads sethd.
 option chgtol=1e-15 reltol=1e-4
 tran 0.5n 900n
 let half = v(vdd)[0]/2

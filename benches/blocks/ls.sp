@@ -50,8 +50,8 @@ cwsethd sethd 0 10f
 
 .control
 save v(vdd) v(vddh) v(in) v(out) v(vb) i(vhdut)
-* The shared charge tolerance of 1 pC lets the time step run across the shifter's internal
-* edges, which moved the falling delay by 0.12 ns. Tighter tolerances here match a 5 ps step.
+* Tighter than the shared options. At a charge tolerance of 1 pC the time step ran across the
+* shifter's internal edges and moved the falling delay by 0.12 ns. These match a 5 ps step.
 option chgtol=1e-15 reltol=1e-4
 tran 0.2n 1800n
 let half = v(vdd)[0]/2

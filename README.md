@@ -104,31 +104,72 @@ failed is in `signoff/pending`, the list of open items, which CI prints.
 figures in `runs/blocks.txt`. The record in the repository was made on the files
 of the commit that added it, and every block testbench ran at every corner.
 
+`make accuracy` checks the simulator options of `signoff/amrix.toml` against a
+fine run (gear, reltol 1e-4, abstol 1e-12, vntol 1e-6, chgtol 1e-15). It runs the
+burst testbench on eight mismatch samples at tt and at fast with each set and
+records both sets of figures in `runs/accuracy.txt`. It fails when a run stops,
+when the width difference or a leg's leading or trailing edge time differs by
+more than 20 ps, or when a rise or fall time differs by more than 2 %. It takes
+about two hours on 3 cores and is not part of CI.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit a block. amrix_core and amrix are the levels above the leaf cells. amrix_seqwrap holds the sequencer's co-simulation, clock gate and output buffers. |
 | rtl | The wake-up sequencer in SystemVerilog. |
-| benches | The testbenches of the whole macro (burst, wake, power) and the measurement code. |
+| benches | The testbenches of the whole macro (burst, wake, power, refresh), the measurement code and the accuracy check. |
 | benches/blocks | Block testbenches, run at each corner by `make blocks`. |
 | signoff | The sign-off configuration, the copy of the locked limits and the open items. |
-| tests | Tests of the measurement code, with their inputs in tests/cases. |
+| tests | Tests of the measurement code and the accuracy check, with their inputs in tests/cases. |
 | doc | The design review table and the notes on design failures. |
 | runs | Recorded results. |
 
 ## Run time
 
-One burst run took 170 s at the slow corner and 176 s at tt in the CI run
-named above, on 8 cores shared by 8 parallel runs. The whole CI run
-(`.ci/run` on a clean clone, with two other simulation jobs on the machine) took
-47 minutes, over the 30 minutes aimed at. Almost all of it is the 124 burst
-runs of the mismatch rows, whose sample count is fixed. The burst testbench was
-shortened once to 3.5 us for this reason, and the simulator tolerances were
-loosened (spice.options in `signoff/amrix.toml`), which made a run about five
-times faster. Those looser tolerances are also what lets about one mismatch run
-in five stop with a time step too small. The burst figures have not yet been
-checked against a run at the tighter tolerances. In the shifter's block
-testbench the looser charge tolerance moved the falling delay by 0.12 ns, so
-that testbench sets its own tighter tolerances. On a machine with 2 cores the same run
-would take about three hours.
+Almost all of a CI run is burst-length simulation: the 124 burst runs of the
+function and mismatch rows, whose sample count is fixed, four wake runs, four
+refresh runs and two power runs. No row uses the block testbenches, so they are
+not in CI.
+
+A burst run spends its time points where the circuit switches, not along its
+length. In the tt run of mismatch sample 1 in `make accuracy`, 61 % of the
+30,900 time points lie within 6 ns after an edge at an input pin, where the
+dead-time timers trip and the shifters and pre-drivers switch. Another 15 % lie
+near clock edges away from the commands and 5 % at the 1 ns largest step. The
+bad-input phase of the burst testbench was packed closer, which shortened the
+run from 3.5 to 3.28 us but saves only about 2 % of its points (220 ns at 3.3
+points a nanosecond).
+
+The simulator options (spice.options in `signoff/amrix.toml`) are gear
+integration with reltol 5e-4, abstol 1e-12, vntol 1e-6 and chgtol 5e-15. The
+charge tolerance is set by the dead-time timers. At the earlier 1 pC the time
+step ran 0.2 to 0.6 ns across the instant where a timer trips, which made the
+width difference wrong by up to 0.8 ns and stopped about one run in five with
+'timestep too small'. In `runs/accuracy.txt` the figures at these options agree
+with the fine run within 15.4 ps at tt and 9.2 ps at fast, rise and fall times
+within 0.16 %, and none of the 32 runs stopped. The shifter and bias block
+testbenches keep their own, tighter options.
+
+One run of each testbench at these options took the CPU times below
+(`signoff sim signoff/amrix.toml BENCH --corner CORNER --samples 0` on the
+files of the commit that added this section, nominal, while the 8-core machine
+carried three to six other simulations; CI runs eight at a time).
+
+| Run | Time points | CPU time, s |
+|---|---|---|
+| burst, tt | 30,720 | 397 |
+| burst, slow | 28,637 | 358 and 377 (two runs) |
+| burst, fast | 32,369 | 406 |
+| burst, slow_cold | 30,723 | 407 |
+| wake, slow | | 270 |
+| refresh, slow | | 186 |
+| power, fast at 27 C and 85 C | | 177 for both |
+
+Taking each wake and refresh run as long as at slow, these runs add up to
+about 51,000 CPU seconds, or 106 minutes on 8 cores, against the 45 minutes
+aimed at and the 60 budgeted. The options at 1 pC took 47 minutes in CI, but
+gave widths wrong by up to 0.8 ns and stopped 25 of the 120 mismatch runs. A
+burst run now has two to two and a half times the time points that the budget
+allows, and most of them sit at the timer trips and output edges, which the
+accuracy rule needs resolved.
