@@ -131,9 +131,14 @@ def main(argv=None):
              f"# rule: {', '.join(TIMES)} within {TIME_LIMIT_NS * 1000:g} ps,"
              f" {' and '.join(EDGES)} within {EDGE_LIMIT_PCT:g} %",
              "# each figure: chosen, fine, difference (ps for times, % of fine for edges)"]
-    for (name, corner), seconds in elapsed.items():
-        lines.append(f"# signoff sim of the {name} set at {corner}: {seconds:.0f} s of wall time"
-                     f" on {arguments.cores} cores")
+    for corner in corners:
+        for name in sets:
+            folder = os.path.join(arguments.out, f"{name}_{corner}")
+            if (name, corner) in elapsed:
+                lines.append(f"# signoff sim of the {name} set at {corner}: {elapsed[name, corner]:.0f} s"
+                             f" of wall time on {arguments.cores} cores")
+            else:
+                lines.append(f"# the {name} set at {corner} was measured from the runs already in {folder}")
 
     failures = []
     largest = {corner: {name: 0.0 for name in TIMES + EDGES} for corner in corners}
