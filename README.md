@@ -148,8 +148,10 @@ step ran 0.2 to 0.6 ns across the instant where a timer trips, which made the
 width difference wrong by up to 0.8 ns and stopped about one run in five with
 'timestep too small'. In `runs/accuracy.txt` the figures at these options agree
 with the fine run within 15.4 ps at tt and 9.2 ps at fast, rise and fall times
-within 0.16 %, and none of the 32 runs stopped. The shifter and bias block
-testbenches keep their own, tighter options.
+within 0.16 %, and none of the 32 runs stopped. At fast, though, the step still
+reaches 0.3 to 0.39 ns in the dead time before the pull-up turns on, and a run
+at 1 pC once stopped after a step of 0.23 ns there, so a stop in CI is not ruled
+out. The shifter and bias block testbenches keep their own, tighter options.
 
 One run of each testbench at these options took the CPU times below
 (`signoff sim signoff/amrix.toml BENCH --corner CORNER --samples 0` on the
