@@ -150,8 +150,9 @@ width difference wrong by up to 0.8 ns and stopped about one run in five with
 with the fine run within 15.4 ps at tt and 9.2 ps at fast, rise and fall times
 within 0.16 %, and none of the 32 runs stopped. At fast, though, the step still
 reaches 0.3 to 0.39 ns in the dead time before the pull-up turns on, and a run
-at 1 pC with the KLU solver stopped after a step of 0.23 ns there, so a stop in CI is not ruled
-out. The shifter and bias block testbenches keep their own, tighter options.
+at 1 pC with the KLU solver stopped after a step of 0.23 ns there, so a stop in
+CI is not ruled out. The shifter and bias block testbenches keep their own,
+tighter options.
 
 One run of each testbench at these options took the CPU times below
 (`signoff sim signoff/amrix.toml BENCH --corner CORNER --samples 0` on the
