@@ -1,4 +1,4 @@
-.PHONY: all rtl lint test check blocks burst layout layout-png clean
+.PHONY: all rtl lint test check blocks burst accuracy layout layout-png clean
 
 all: rtl
 
@@ -27,6 +27,10 @@ check: rtl layout test
 # block benches at every corner, recorded in runs/blocks.txt
 blocks: rtl layout
 	benches/blocks/run_all.sh
+
+# simulator options against a fine run on the same samples, recorded in runs/accuracy.txt
+accuracy: rtl layout
+	python3 benches/accuracy.py
 
 # the standard burst at typical
 burst: rtl layout
