@@ -1,4 +1,4 @@
-.PHONY: all rtl lint test check blocks burst clean
+.PHONY: all rtl lint test check blocks mismatch crossed burst clean
 
 all: rtl
 
@@ -27,6 +27,14 @@ check: rtl test
 # block benches at every corner, recorded in runs/blocks.txt
 blocks: rtl
 	benches/blocks/run_all.sh
+
+# leg-to-leg skew of each block, 30 mismatch samples at every corner, recorded in runs/mismatch.txt
+mismatch: rtl
+	benches/blocks/mismatch.sh
+
+# block benches at the crossed corners of benches/blocks/crossed.toml, recorded in runs/crossed.txt
+crossed: rtl
+	benches/blocks/crossed.sh
 
 # the standard burst at typical
 burst: rtl

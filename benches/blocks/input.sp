@@ -48,6 +48,8 @@ meas tran n_fall_s trig v(in2) val=$&half fall=1 targ v(cmdn) val=$&half fall=1
 let in_delay_p_ns = max(p_rise_s, p_fall_s)*1e9
 let in_delay_n_ns = max(n_rise_s, n_fall_s)*1e9
 let in_skew_ns = max(abs(p_rise_s - n_rise_s), abs(p_fall_s - n_fall_s))*1e9
+let in_skew_rise_ns = (n_rise_s - p_rise_s)*1e9
+let in_skew_fall_ns = (n_fall_s - p_fall_s)*1e9
 
 * overlap
 meas tran overlap_p_v max v(cmdp) from=240n to=300n
@@ -70,6 +72,7 @@ let clear_p_s = cmdp_clear_s - en_fall_p_s
 let clear_n_s = cmdn_clear_s - en_fall_n_s
 let in_en_clears = (clear_p_s gt 0) and (clear_p_s lt 1n) and (clear_n_s gt 0) and (clear_n_s lt 1n)
 print clear_p_s clear_n_s
-print in_delay_p_ns in_delay_n_ns in_skew_ns in_overlap_refused in_gate_waits in_en_clears
+print in_delay_p_ns in_delay_n_ns in_skew_ns in_skew_rise_ns in_skew_fall_ns
+print in_overlap_refused in_gate_waits in_en_clears
 .endc
 .end

@@ -28,20 +28,30 @@ vin inp 0 pwl(0 {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 400n {vdd} 401n 0 600n
 + 1140n 0 1141n {vdd} 1200n {vdd} 1201n 0 1300n 0 1301n {vdd} 1302n {vdd} 1303n 0 1400n 0
 + 1401n {vdd} 1405n {vdd} 1406n 0 1500n 0 1501n {vdd} 1510n {vdd} 1511n 0 1600n 0 1601n
 + {vdd} 1620n {vdd} 1621n 0 1700n 0 1701n {vdd} 1740n {vdd} 1741n 0)
-rin inp in 500
+rin inp ind 500
 
-* shifter under test and the other three of the row, at rest, on vb
+* The input reaches the shifters through a gate of the non-overlap cell's output strength, so
+* its edge is the real one rather than the source's 1 ns. One driver serves the shifter and its
+* twin, at twice that strength, so that its own mismatch is common to both.
+xidrv1n inb ind 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xidrv1p inb ind vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xidrv2n in inb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xidrv2p in inb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+cwin in 0 8f
+
+* shifter under test and its twin for the skew, then the other two of the row at rest, all on vb
 xdut in vb sethu out vdd vhdut 0 amrix_ls
+xtwin in vb sethu outt vdd vddh 0 amrix_ls
 xls2 vdd vb sethd out2 vdd vddh 0 amrix_ls
 xls3 vdd vb sethd out3 vdd vddh 0 amrix_ls
-xls4 vdd vb sethu out4 vdd vddh 0 amrix_ls
 
 * outputs loaded by the pull-down pre-driver, its output by the bridge gate
 xdrv out gn vddh 0 amrix_drvn
 cgn gn 0 2p
+xdrvt outt gnt vddh 0 amrix_drvn
+cgnt gnt 0 2p
 xdrv2 out2 gn2 vddh 0 amrix_drvn
 xdrv3 out3 gn3 vddh 0 amrix_drvn
-xdrv4 out4 gn4 vddh 0 amrix_drvn
 
 * wire
 cwvb vb 0 15f
@@ -49,7 +59,7 @@ cwsethu sethu 0 10f
 cwsethd sethd 0 10f
 
 .control
-save v(vdd) v(vddh) v(in) v(out) v(vb) i(vhdut)
+save v(vdd) v(vddh) v(in) v(out) v(outt) v(vb) i(vhdut)
 * The shared charge tolerance of 1 pC lets the time step run across the shifter's internal
 * edges, which moved the falling delay by 0.12 ns. Tighter tolerances here match a 5 ps step.
 option chgtol=1e-15 reltol=1e-4
@@ -66,6 +76,13 @@ let ls_delay_fall_ns = tfall*1e9
 let ls_delay_rise_ns = trise*1e9
 let ls_delay_diff_ns = abs(trise-tfall)*1e9
 print ls_delay_rise_ns ls_delay_fall_ns ls_delay_diff_ns
+
+* twin against the shifter under test
+meas tran tfall2 trig v(in) val=$&half fall=1 targ v(outt) val=$&halfh fall=1
+meas tran trise2 trig v(in) val=$&half td=150n rise=1 targ v(outt) val=$&halfh td=150n rise=1
+let ls_skew_fall_ns = (tfall2 - tfall)*1e9
+let ls_skew_rise_ns = (trise2 - trise)*1e9
+print ls_skew_fall_ns ls_skew_rise_ns
 
 * standing current from vddh, 140 ns after the last edge
 meas tran ihigh avg i(vhdut) from=340n to=395n

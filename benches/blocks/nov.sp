@@ -13,12 +13,20 @@ xpbd pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 
 * a 100 ns command, then a 2 ns one
 vcmd src 0 pwl(0 0 20n 0 21n {vdd} 120n {vdd} 121n 0 200n 0 201n {vdd} 202n {vdd} 203n 0)
-rcmd src cmd 500
-rcmd2 src cmd2 500
+rcmd src cmdd 500
+
+* The command reaches the cells through the input stage's output inverter pair, so its edge is
+* the real one (about 70 ps at tt) rather than the source's 1 ns. One driver serves all three
+* cells, at twice the input stage's width, so that its own mismatch is common to both legs.
+xcdrv1n cmdb cmdd 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xcdrv1p cmdb cmdd vdd vdd sg13_lv_pmos w=4.8u l=0.2u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+xcdrv2n cmd cmdb 0 0 sg13_lv_nmos w=2.4u l=0.2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xcdrv2p cmd cmdb vdd vdd sg13_lv_pmos w=4.8u l=0.2u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+cwcmd cmd 0 12f
 
 * two cells on one bias, as the two legs in the core
 xnov cmd nb pb dn upb vdd 0 amrix_nov
-xnov2 cmd2 nb pb dn2 upb2 vdd 0 amrix_nov
+xnov2 cmd nb pb dn2 upb2 vdd 0 amrix_nov
 
 * shifter input inverters as load
 xldnn dnl dn 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -43,7 +51,7 @@ xlpun upbpdl upbpd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xlpup upbpdl upbpd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
-save v(vdd) v(cmd) v(dn) v(upb) v(cmd2) v(dn2) v(upb2) v(dnpd) v(upbpd)
+save v(vdd) v(cmd) v(dn) v(upb) v(dn2) v(upb2) v(dnpd) v(upbpd)
 tran 10p 300n
 let half = v(vdd)[0]/2
 
@@ -59,8 +67,8 @@ let nov_min_ns = min(nov_dead_on_ns, nov_dead_off_ns)
 * command to the edges that time the bridge, and the second cell against the first
 meas tran lead_s trig v(cmd) val=$&half rise=1 targ v(upb) val=$&half fall=1
 meas tran trail_s trig v(cmd) val=$&half fall=1 targ v(dn) val=$&half rise=1
-meas tran lead2_s trig v(cmd2) val=$&half rise=1 targ v(upb2) val=$&half fall=1
-meas tran trail2_s trig v(cmd2) val=$&half fall=1 targ v(dn2) val=$&half rise=1
+meas tran lead2_s trig v(cmd) val=$&half rise=1 targ v(upb2) val=$&half fall=1
+meas tran trail2_s trig v(cmd) val=$&half fall=1 targ v(dn2) val=$&half rise=1
 let nov_lead_ns = lead_s*1e9
 let nov_trail_ns = trail_s*1e9
 let nov_skew_lead_ns = (lead2_s - lead_s)*1e9

@@ -103,6 +103,15 @@ failed is in `signoff/pending`, the list of open items, which CI prints.
 `make blocks` runs every block testbench at every corner and records the
 figures in `runs/blocks.txt`. The record in the repository was made on the files
 of the commit that added it, and every block testbench ran at every corner.
+`make mismatch` runs the block testbenches that compare the two legs' copies of
+a block on one bias (input, nov, ls, drv, leg) with 30 fixed-seed mismatch
+samples at every corner, and records the mean and sigma of each leg-to-leg skew
+in `runs/mismatch.txt`. `make crossed` runs every block testbench once at the
+crossings of process, supplies, temperature and passives that the locked corners
+leave out, and records the figures and each block's budget in
+`runs/crossed.txt`. Their configurations are in benches/blocks, outside
+signoff/, so CI does not run them. Both use 3 cores, and `make mismatch` takes
+about three hours.
 
 ## Repository
 
