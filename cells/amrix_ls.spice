@@ -14,8 +14,9 @@ xi2p ind inb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * coupling capacitors
 * The set side is smaller than the reset side. That trims the rising delay onto the falling one,
 * which also waits for the latch pmos to pull qb up.
-* about 40 fF, a 0.84 V kick at tt
-xcs ind gs cap_cmim w=5u l=5u
+* about 48 fF. At 40 fF the rising delay ran 0.44 ns behind the falling one with fast
+* devices, both supplies at their lowest and 85 C, where the kick leaves little overdrive.
+xcs ind gs cap_cmim w=5.5u l=5.5u
 * about 55 fF, a 0.86 V kick at tt
 xcr inb gr cap_cmim w=6u l=6u
 

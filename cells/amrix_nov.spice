@@ -19,19 +19,23 @@ xdnnb DN upon VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * pull-down off timer
 * The source runs from PB at all times and the reset shunts it while DN is high, so
 * the ramp starts clean. A series switch would kick PB through the large gate.
-* 5 uA at tt, 38 um2 for matching
-xtasrc ta PB VDD VDD sg13_lv_pmos w=8.2u l=4.6u ng=2 as=2.79p ad=1.56p ps=17.8u pd=8.96u
+* 4.5 uA at tt, 56 um2 for matching. A larger gate slows PB's settling after power-down.
+xtasrc ta PB VDD VDD sg13_lv_pmos w=9.9u l=5.66u ng=2 as=3.37p ad=1.88p ps=21.16u pd=10.66u
 * reset, holds ta low in power-down
 xtarst ta DN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Trip inverter of 0.6 and 1.2 um2, because its threshold mismatch dominates the spread
-* of the dead time. Its gate is the whole ramp capacitance, so this timer has no cmim.
-xtain1 tab ta VSS VSS sg13_lv_nmos w=1.2u l=0.52u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xtaip1 tab ta VDD VDD sg13_lv_pmos w=2.4u l=0.52u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* The trip inverter's gate is the whole ramp capacitance, so its area costs idle current.
+* The pmos is the stronger side. That lifts the trip point above half the supply and hands
+* most of the threshold offset to the pmos, which matches 1.8 times better for its area.
+* 1 um2, weak
+xtain1 tab ta VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.83 um2, strong
+xtaip1 tab ta VDD VDD sg13_lv_pmos w=1.6u l=0.52u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 * weak keeper, completes the ramp and loses to the reset
 xtakeep ta tab VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* minimum inverter
-xtain2 dnoff tab VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtaip2 dnoff tab VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* twice the minimum length, the slow trip edge makes its threshold count
+xtain2 dnoff tab VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* twice the nmos
+xtaip2 dnoff tab VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * upb = nand(cmd, pull-down off)
 * series nmos doubled for equal edges into a shifter input
@@ -41,19 +45,23 @@ xupna UPB cmdi upm VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xupnb upm dnoff VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pull-up off timer
-* 11 uA at tt, 40 um2 for matching
-xtbsrc tb NB VSS VSS sg13_lv_nmos w=6.8u l=5.9u ng=2 as=2.31p ad=1.29p ps=14.96u pd=7.56u
+* 11 uA at tt, 80 um2 for matching. A larger gate slows NB's settling after power-down.
+* Its length against the 1 um NB diode raises the current at 0 C, so the dead time is set
+* for slow_cold and is longer at typical.
+xtbsrc tb NB VSS VSS sg13_lv_nmos w=9.2u l=8.7u ng=2 as=3.13p ad=1.75p ps=19.76u pd=9.96u
 * reset while the pull-up is asked on
 xtbrst tb UPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* About 23 fF. The ramp falls from VDD, so its length follows the supply. Keeping the
-* cmim above the gate load lets its slow corner cancel part of that.
-xtbcap tb VSS cap_cmim w=3.9u l=3.9u
-* trip inverter as in the other timer
-xtbin1 upoff tb VSS VSS sg13_lv_nmos w=1.2u l=0.52u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xtbip1 upoff tb VDD VDD sg13_lv_pmos w=2.4u l=0.52u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* about 11 fF, the rest of the ramp is the trip inverter's gate
+xtbcap tb VSS cap_cmim w=2.6u l=2.6u
+* trip inverter, strong pmos as in the other timer
+* 1.44 um2, weak
+xtbin1 upoff tb VSS VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* 2.5 um2, strong
+xtbip1 upoff tb VDD VDD sg13_lv_pmos w=4.8u l=0.52u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
 * Weak keeper. It also holds tb low in power-down, when the source is off.
 xtbkeep tb upoff VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* minimum inverter
-xtbin2 upon upoff VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtbip2 upon upoff VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* as in the other timer
+xtbin2 upon upoff VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* twice the nmos
+xtbip2 upon upoff VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends amrix_nov
