@@ -1,4 +1,4 @@
-.PHONY: all rtl lint test check blocks burst accuracy layout layout-png clean
+.PHONY: all rtl lint test check blocks mismatch crossed burst accuracy layout layout-png clean
 
 all: rtl
 
@@ -31,6 +31,14 @@ blocks: rtl layout
 # simulator options against a fine run on the same samples, recorded in runs/accuracy.txt
 accuracy: rtl layout
 	python3 benches/accuracy.py
+
+# leg-to-leg skew of each block, 30 mismatch samples at every corner, recorded in runs/mismatch.txt
+mismatch: rtl layout
+	benches/blocks/mismatch.sh
+
+# block benches at the crossed corners of benches/blocks/crossed.toml, recorded in runs/crossed.txt
+crossed: rtl layout
+	benches/blocks/crossed.sh
 
 # the standard burst at typical
 burst: rtl layout

@@ -25,10 +25,15 @@ xlbuf lset lseti vdd 0 sg13g2_buf_1
 
 xbias ibias pd lset nb pb vb sethu sethd vdd vddh 0 amrix_bias
 
-* a 100 ns command on each leg through 500 ohm with 1 ns edges, leg N after leg P
-vcmdp cmdps 0 pwl(0 0 80n 0 81n {vdd} 180n {vdd} 181n 0)
+* 80 ns commands through 500 ohm with 1 ns edges, the legs taking turns 30 ns apart as in the
+* standard burst: P, N, then P again. The first P command only sets the history. Each edge that is
+* measured, the N command and the second P command, then follows the other leg's command by the
+* same times, because each timer source's channel charge kicks NB and PB, which the other leg's
+* timers share, and the lines take some 50 ns to recover: a lone command after a quiet time ran
+* 0.17 ns ahead of one 50 ns after the other leg's (schematic, tt).
+vcmdp cmdps 0 pwl(0 0 60n 0 61n {vdd} 140n {vdd} 141n 0 280n 0 281n {vdd} 360n {vdd} 361n 0)
 rcmdp cmdps cmdp 500
-vcmdn cmdns 0 pwl(0 0 230n 0 231n {vdd} 330n {vdd} 331n 0)
+vcmdn cmdns 0 pwl(0 0 170n 0 171n {vdd} 250n {vdd} 251n 0)
 rcmdn cmdns cmdn 500
 
 xcore cmdp cmdn nb pb vb sethu sethd hupbp hdnp hupbn hdnn vdd vddh 0 amrix_core
@@ -47,7 +52,7 @@ cgnn gnn 0 0.5p
 
 .control
 save v(cmdp) v(cmdn) v(hupbp) v(hupbn) v(hdnp) v(hdnn) v(vdd) v(vddh)
-tran 1n 380n
+tran 1n 390n
 set wr_singlescale
 set wr_vecnames
 let cmdp = v(cmdp)

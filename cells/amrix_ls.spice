@@ -16,12 +16,14 @@ xi2p ind inb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * which also waits for the latch pmos to pull qb up. Each is a count of the core's 2.22 um unit
 * (7.75 fF) as drawn, an instance a unit so that every unit has its own mismatch draw. The top
 * plate, written first, is the gate node.
-* five units, 38.7 fF, within 1.2 % of the 38.3 fF sized for a 0.84 V kick at tt
+* Six units, 46.5 fF. At five (38.7 fF) the rising delay ran 0.44 ns behind the falling one with
+* fast devices, both supplies at their lowest and 85 C, where the kick leaves little overdrive.
 xcs1 gs ind cap_cmim w=2.22u l=2.22u
 xcs2 gs ind cap_cmim w=2.22u l=2.22u
 xcs3 gs ind cap_cmim w=2.22u l=2.22u
 xcs4 gs ind cap_cmim w=2.22u l=2.22u
 xcs5 gs ind cap_cmim w=2.22u l=2.22u
+xcs6 gs ind cap_cmim w=2.22u l=2.22u
 * seven units, 54.2 fF, within 1.3 % of the 55.0 fF sized for a 0.86 V kick at tt
 xcr1 gr inb cap_cmim w=2.22u l=2.22u
 xcr2 gr inb cap_cmim w=2.22u l=2.22u

@@ -130,6 +130,73 @@ built is also listed in ``signoff/pending``.
      - A late-resolving gate gives at worst a short first pulse, which the
        non-overlap cell and the clamped shifters handle.
      - wake bench (quiet_mv until the first valid pulse).
+   * - DR17
+     - The accurate options still stopped a run ('trouble with node pref' at
+       tt sample 1, reltol 1e-3, chgtol 1e-14), and 124 burst runs at 182 to
+       321 s each did not fit the CI budget.
+     - serious
+     - The stops were found to be long steps (0.2 to 0.5 ns) across a timer
+       trip, where the PSP model, which has no Newton limiting, returned NaN;
+       "pref" was only the first node named. The charge tolerance that keeps the
+       step short there is part of the option string, given whole in
+       ``signoff/amrix.toml``: @OPTIONS@. xtrtol=7 gives back ngspice's usual
+       truncation factor, which it drops to 1 when XSPICE devices are present.
+       CI time and CPU time are measured and recorded.
+     - ``make accuracy`` (runs/accuracy.txt, eight samples at tt and fast
+       against a fine run); no stop in the CI run; README, section Run time.
+   * - DR18
+     - The planted edge fault (a pull-up at half width) barely failed and moved
+       no model figure.
+     - serious
+     - The slip becomes a width entered per finger instead of in total, and the
+       model bench prints the model's own rise and fall against 12 ns.
+     - Not built yet: the model, its bench and the planted circuit faults are
+       listed in ``signoff/pending``.
+   * - DR19
+     - The plan's four-clock refresh would fire inside a Gaussian burst, whose
+       tail commands leave 3.7 quiet clocks per half cycle.
+     - serious
+     - The sequencer catches each command edge asynchronously and counts twelve
+       quiet clocks (R2). The least command width, 10 ns, and the least gap
+       between bursts go in the datasheet.
+     - sequencer block bench (narrow command between two edges); refresh bench.
+       The Gaussian burst through the logic bench and the datasheet are not
+       built yet and are listed in ``signoff/pending``.
+   * - DR20
+     - Listing the drawn core in place of amrix_nov and amrix_ls removed the
+       cells that the non-overlap and shifter block benches and the model bench
+       simulate.
+     - serious
+     - The non-overlap and shifter block benches include their schematics
+       themselves and say that their figures are schematic; the input and bias
+       benches use the extracted core.
+     - ``make blocks`` (runs/blocks.txt). The model bench, which is to take its
+       dead times and delays from the extracted core, is not built yet and is
+       listed in ``signoff/pending``.
+   * - DR21
+     - With the sequencer at transistor level, its 21 flip-flops may add about
+       0.84 uA to the 0.96 uA power-down current at fast and 85 C.
+     - minor
+     - The pd_current row with the synthesised sequencer at transistor level
+       decides.
+     - Not built yet: the sequencer at transistor level is listed in
+       ``signoff/pending`` (sequencer_current).
+   * - DR22
+     - The logic bench has no corner, and its narrowest command must stay
+       above the worst dead time of 5 ns.
+     - minor
+     - The logic bench's narrowest command is 10 ns.
+     - Not built yet: the logic bench is listed in ``signoff/pending``.
+   * - DR23
+     - Mirrored non-overlap cells would put the timers, the largest share of
+       the leg-to-leg skew, in opposite orientations, an offset that the kit's
+       random mismatch does not model.
+     - minor
+     - The two non-overlap cells are drawn side by side in the same
+       orientation, each under its own leg's two shifters, and every route of
+       leg N is that of leg P moved by two shifter pitches.
+     - ``layout/amrix_core.py``; the leg_skew row of
+       ``signoff/amrix_core.toml`` on the extracted core.
    * - R1
      - After a refresh, SETHD can trail LSET by about 20 ns at slow_cold. If EN
        returns as LSET falls, a new command can reach a pull-down shifter while

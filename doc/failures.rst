@@ -1,12 +1,12 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was built, with its cause
-and the fix that was made. A figure in an entry comes from the block testbench
-of that block (``signoff sim signoff/amrix.toml BENCH --corner CORNER``) at the
-corner given, and one for the whole macro from its burst, wake or refresh
-testbench the same way, unless the entry names the sign-off run of commit
-8d4c9e1.
+Each entry is a failure met while the circuit was built, with its cause and
+the fix that was made. A figure in an entry comes from the block testbench of
+that block (``signoff sim signoff/amrix.toml BENCH --corner CORNER``) at the
+corner given, from the core testbench of ``signoff/amrix_core.toml``, or for
+the whole macro from its burst, wake or refresh testbench the same way, unless
+the entry names another run.
 
 Bridge and pre-drivers
 ----------------------
@@ -69,6 +69,51 @@ Slow VB settling
    gates and replica. A fast-charge current now switches onto VB at release,
    once PB is up, and a replica detector turns it off about 25 mV below the
    final VB. VB settles in 49 to 72 ns.
+
+Drawn core
+----------
+
+Set kick lost to wiring
+   In the first extraction the set gate of each shifter carried 13.6 fF of
+   wiring, which divided the kick of the set capacitor and slowed the set
+   side. The capacitors' top plate is now the gate node, written first in the
+   schematic and drawn next to the set device, with short tracks: 5.9 fF.
+
+Latch nodes coupled
+   The latch nodes q and qb ran side by side on one metal for most of the cell,
+   with 8 fF between them, and the extracted shifter delay rose from 1.6 to
+   2.4 ns. They were moved apart, to 1 fF, and the delay came back to 1.6 ns.
+
+Timer ramps coupled
+   The two timer ramps of a non-overlap cell ran next to the command tracks,
+   which kicked them at every edge and lengthened the extracted dead time to
+   4.3 ns. They were moved off those tracks, giving 4.1 ns at tt.
+
+Floating dummy gates
+   The dummy transistors at the ends of the rows were first drawn with open
+   gates, and the extracted netlist gave no operating point (NaN). Every
+   terminal of a dummy is now tied to its body's rail: VSS for NMOS, VDD or
+   VDDH for PMOS.
+
+Operating point lost at fast
+   Once each coupling capacitor was split into identical 2.22 um units, and
+   once the core testbench loaded the four shifters with the pre-drivers, the
+   operating point failed at fast, and so did ngspice's transient fallback.
+   The cause was not found. A 1 Tohm shunt on every node (rshunt=1e12, 3 pA at
+   3.3 V) in the core and shifter testbenches lets gmin stepping find it.
+
+Block testbenches lost their subcircuits
+   With amrix_core drawn and listed in place of amrix_nov and amrix_ls, the
+   input, non-overlap, shifter and bias testbenches named cells that were no
+   longer in the netlist. The non-overlap and shifter testbenches now include
+   their schematics themselves and say that their figures are schematic; the
+   input and bias testbenches use the extracted core.
+
+Set capacitor short with fast devices at low supplies
+   At the crossed corner of fast devices, both supplies at their lowest and
+   85 C, five set units (38.7 fF) left the rising shifter delay 0.44 ns behind
+   the falling one, because the kick leaves little overdrive there. Six units
+   (46.5 fF) bring the difference to 0.068 ns there and 0.023 ns at tt.
 
 Sequencer
 ---------

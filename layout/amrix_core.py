@@ -5,11 +5,11 @@ import pya
 NOV_SIZES = {
     "bin1": (0.5, 0.13, 1), "bip1": (1.0, 0.13, 1), "bin2": (1.0, 0.13, 1), "bip2": (2.0, 0.13, 1),
     "dnpa": (4.0, 0.13, 1), "dnpb": (4.0, 0.13, 1), "dnna": (1.0, 0.13, 1), "dnnb": (1.0, 0.13, 1),
-    "tasrc": (8.2, 4.6, 2), "tarst": (1.0, 0.13, 1), "tain1": (1.2, 0.52, 1), "taip1": (2.4, 0.52, 1),
-    "takeep": (0.3, 1.0, 1), "tain2": (0.5, 0.13, 1), "taip2": (1.0, 0.13, 1),
+    "tasrc": (9.9, 5.66, 2), "tarst": (1.0, 0.13, 1), "tain1": (1.0, 1.0, 1), "taip1": (1.6, 0.52, 1),
+    "takeep": (0.3, 1.0, 1), "tain2": (1.0, 0.26, 1), "taip2": (2.0, 0.26, 1),
     "uppa": (2.0, 0.13, 1), "uppb": (2.0, 0.13, 1), "upna": (2.0, 0.13, 1), "upnb": (2.0, 0.13, 1),
-    "tbsrc": (6.8, 5.9, 2), "tbrst": (2.0, 0.13, 1), "tbin1": (1.2, 0.52, 1), "tbip1": (2.4, 0.52, 1),
-    "tbkeep": (0.3, 1.0, 1), "tbin2": (0.5, 0.13, 1), "tbip2": (1.0, 0.13, 1),
+    "tbsrc": (9.2, 8.7, 2), "tbrst": (2.0, 0.13, 1), "tbin1": (1.2, 1.2, 1), "tbip1": (4.8, 0.52, 1),
+    "tbkeep": (0.3, 1.0, 1), "tbin2": (1.0, 0.26, 1), "tbip2": (2.0, 0.26, 1),
 }
 LS_SIZES = {
     "i1n": (1.0, 0.13, 1), "i1p": (2.0, 0.13, 1), "i2n": (1.0, 0.13, 1), "i2p": (2.0, 0.13, 1),
@@ -22,9 +22,9 @@ LS_SIZES = {
 
 # capacitors: one unit for the whole core, counted per capacitor
 UNIT_UM = 2.22
-SET_UNITS = 5
+SET_UNITS = 6
 RESET_UNITS = 7
-TIMER_UNITS = 3
+TIMER_UNITS = 1
 
 # nets of each device: drain, gate, source (the body is the row's well or the substrate)
 NOV_NETS = {
