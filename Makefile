@@ -38,7 +38,8 @@ mismatch: rtl layout
 
 # block benches at the crossed corners of benches/blocks/crossed.toml, recorded in runs/crossed.txt
 crossed: rtl layout
-	benches/blocks/crossed.sh
+	CONFIG=benches/blocks/crossed.toml OUT=runs/crossed.txt \
+	    CORNERS="slow_cold fast_hot slow_bcs slow_cold_bcs fast_wcs" benches/blocks/run_all.sh
 
 # the standard burst at typical
 burst: rtl layout

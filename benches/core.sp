@@ -29,8 +29,8 @@ xbias ibias pd lset nb pb vb sethu sethd vdd vddh 0 amrix_bias
 * standard burst: P, N, then P again. The first P command only sets the history. Each edge that is
 * measured, the N command and the second P command, then follows the other leg's command by the
 * same times, because each timer source's channel charge kicks NB and PB, which the other leg's
-* timers share, and the lines take some 50 ns to recover: a lone command after a quiet time ran
-* 0.17 ns ahead of one 50 ns after the other leg's (schematic, tt).
+* timers share, and the lines take some 50 ns to recover: a lone command's lead is 0.25 ns
+* shorter than that of one 30 ns after the other leg's (schematic, tt).
 vcmdp cmdps 0 pwl(0 0 60n 0 61n {vdd} 140n {vdd} 141n 0 280n 0 281n {vdd} 360n {vdd} 361n 0)
 rcmdp cmdps cmdp 500
 vcmdn cmdns 0 pwl(0 0 170n 0 171n {vdd} 250n {vdd} 251n 0)

@@ -135,11 +135,12 @@ built is also listed in ``signoff/pending``.
        tt sample 1, reltol 1e-3, chgtol 1e-14), and 124 burst runs at 182 to
        321 s each did not fit the CI budget.
      - serious
-     - The stops were found to be long steps (0.2 to 0.5 ns) across a timer
+     - The stops were found to be long steps (0.23 to 0.51 ns) across a timer
        trip, where the PSP model, which has no Newton limiting, returned NaN;
-       "pref" was only the first node named. The charge tolerance that keeps the
-       step short there is part of the option string, given whole in
-       ``signoff/amrix.toml``: @OPTIONS@. xtrtol=7 gives back ngspice's usual
+       "pref" was only the first node named. The charge tolerance that keeps
+       the step short there is part of the option string, given whole in
+       ``signoff/amrix.toml``: ``method=gear reltol=5e-4 abstol=1e-12
+       vntol=1e-6 chgtol=5e-15 xtrtol=7``. xtrtol=7 gives back ngspice's usual
        truncation factor, which it drops to 1 when XSPICE devices are present.
        CI time and CPU time are measured and recorded.
      - ``make accuracy`` (runs/accuracy.txt, eight samples at tt and fast

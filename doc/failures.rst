@@ -166,33 +166,39 @@ Shifter missed edges at the 3.6 V corners
    gated from the output buffer so that their gates do not load the latch
    nodes.
 
-Open failures
--------------
-
-Leg-to-leg width spread under mismatch
-   In the sign-off run of commit 8d4c9e1, with 30 mismatch samples at each
-   corner, HD2 reaches -39.2 dBc (mean plus three sigma) at tt and -36.2 dBc
-   at fast, and the width difference reaches 1 ns. Block runs with mismatch at
-   tt give a dead-time spread of 0.13 ns (one sigma) in the non-overlap
-   generator, against 0.02 ns for a shifter and 0.004 ns for a pre-driver, so
-   the generators take most of the 0.4 ns three-sigma budget. The small trip
-   inverters behind the timer ramps are the likely cause. No fix has been made
-   yet, and the rows are listed as pending.
-
-Mismatch runs that stop
+Runs that stopped with 'timestep too small'
    In the sign-off run of commit 8d4c9e1, 25 of the 120 mismatch burst runs
-   stopped with ngspice's 'timestep too small', at tt, fast and slow_cold, at
-   varying times and mostly during a dead time. Three other sets of tolerances
-   were tried on two of those samples, and each set cleared one sample and not
-   the other, so the cause is taken to be a stiff node in the circuit (a
-   shifter gate that a falling kick drives below ground is the first suspect)
-   rather than the tolerances alone. The affected rows are listed as pending
-   until the cause is found.
+   stopped, and tighter options moved the stops to other samples. Every stop
+   inside the standard burst followed one long step, 0.23 to 0.51 ns, across
+   the instant where a dead-time timer trips (3.4 to 4.4 ns after a command
+   edge) and the trip inverter, a non-overlap gate and a shifter kick switch
+   together. The PSP model has no Newton limiting, so from such a step the
+   iteration ran to NaN and every shorter retry failed as well. The node named
+   in the message, "pref", is only the first free node of the matrix; the KLU
+   solver did not help, and a largest step of 0.2 ns stopped none of 16 runs.
+   No cell was at fault, and none was changed. The fix is the charge tolerance:
+   at chgtol 5e-15, with reltol 5e-4, abstol 1e-12 and vntol 1e-6, the step
+   stays short across the trips.
 
-Timing error from the loosened tolerances
-   The shifter's block testbench showed that a charge tolerance of 1 pC, the
-   value in spice.options that makes a burst run affordable, lets the time step
-   run across the shifter's internal edges and moves its falling delay by
-   0.12 ns. That testbench now sets chgtol=1e-15 and reltol=1e-4. The burst
-   testbench still runs at the looser tolerances, and its timing figures have
-   not been checked against a finer run.
+Equal time rows in the burst record
+   At fast, one accuracy run failed in the measurement, not the simulation:
+   ngspice wrote two rows with the same time at a breakpoint, and the edge
+   interpolation divided by zero. The measurement keeps the later of two rows
+   with equal times, and a test covers it.
+
+Bias lines carry one leg's timer kick to the other
+   The core testbench first gave leg N a lead 0.17 ns (schematic) and 0.20 ns
+   (extracted) longer than leg P's at tt, without mismatch. Leg P's command came
+   after a quiet time and leg N's 50 ns after leg P's. At the end of each ramp a
+   timer source falls into triode and takes channel charge from its bias line,
+   about 30 mV on NB, and NB and PB, which both legs' timers share, took some
+   50 ns to recover. The resized timer sources, of twice the gate area, doubled
+   the charge. Gates of 100 and 64 um2 decoupling NB and PB cut the difference
+   to 0.13 ns but slowed VB's settling after power-down from 91 to 138 ns, and
+   were not kept. The core testbench now lets the legs take turns 30 ns apart,
+   as in the standard burst, so that both measured edges have the same history.
+   This leaves a pattern effect open: against a command 30 ns after the other
+   leg's, a lone command's lead is 0.25 ns (schematic) and 0.27 ns (extracted)
+   shorter at tt, so the first pulse of a burst is about that much longer. The standard burst
+   includes it in its figures; a Gaussian burst is judged with the model.
+

@@ -8,8 +8,7 @@ import importlib.util
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "measure.py"
+from tables import ROOT, SCRIPT, levels, run, write_table
 CASES = Path(__file__).resolve().parent / "cases"
 
 COLUMNS = ("time", "outp", "outn", "in1", "in2", "pd", "en", "gpp", "gnp", "gpn", "gnn", "vddh")
@@ -29,15 +28,6 @@ GATE_EDGE_LOSS = GATE_EDGE * (VDDH - 2 * 0.4) / VDDH
 
 
 # signal builder
-
-def levels(initial, changes, edge):
-    points = [(0.0, initial)]
-    value = initial
-    for time, new in sorted(changes):
-        points += [(time - edge / 2, value), (time + edge / 2, new)]
-        value = new
-    return points
-
 
 def trapezoids(pulses):
     points = [(0.0, 0.0)]
@@ -73,20 +63,6 @@ def gate_pair(pulses, dead_on, dead_off):
     return levels(VDDH, up, GATE_EDGE), levels(VDDH, down, GATE_EDGE)
 
 
-def write_table(path, columns, stop):
-    grid = {0.0, stop}
-    for points in columns.values():
-        # times a femtosecond apart would print as one row
-        grid.update(round(time, 15) for time, _ in points if 0 <= time <= stop)
-    time = np.array(sorted(grid))
-    with open(path, "w") as handle:
-        handle.write(" " + "  ".join(f"{name:<14}" for name in COLUMNS) + "\n")
-        data = [time] + [np.interp(time, *zip(*sorted(columns[name]))) for name in COLUMNS[1:]]
-        for row in zip(*data):
-            handle.write(" " + "  ".join(f"{value:.8e}" for value in row) + "\n")
-    return path
-
-
 def build(path, positive, negative, in1, in2, stop, pd=None, en=None,
           dead=(3.5 * NS, 3.5 * NS), dead_n=None, bumps_p=(), bumps_n=()):
     dead_n = dead_n or dead
@@ -102,7 +78,7 @@ def build(path, positive, negative, in1, in2, stop, pd=None, en=None,
         "gpp": gpp, "gnp": gnp, "gpn": gpn, "gnn": gnn,
         "vddh": [(0.0, VDDH)],
     }
-    return write_table(path, columns, stop)
+    return write_table(path, COLUMNS, columns, stop)
 
 
 def burst_commands(cycles=8, start=START):
@@ -123,16 +99,6 @@ def burst_pulses(cycles=8, start=START, edge=8 * NS, width_p=0.4 * PERIOD, width
         lead = begin + 0.5 * PERIOD + shift_n
         negative.append({"lead": lead, "trail": lead + width_n, "rise_edge": edge, "fall_edge": edge})
     return positive, negative
-
-
-def run(*arguments):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                            capture_output=True, text=True, cwd=ROOT)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return result, figures
 
 
 def burst(path):

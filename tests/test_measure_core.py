@@ -1,12 +1,9 @@
-import subprocess
-import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "measure.py"
+import tables
+from tables import levels, run
 CASES = Path(__file__).resolve().parent / "cases"
 
 COLUMNS = ("time", "cmdp", "cmdn", "hupbp", "hupbn", "hdnp", "hdnn", "vdd", "vddh")
@@ -15,15 +12,6 @@ VDDH = 3.3
 NS = 1e-9
 STOP = 380 * NS
 COMMANDS = {"p": (80 * NS, 180 * NS), "n": (230 * NS, 330 * NS)}
-
-
-def levels(initial, changes, edge):
-    points = [(0.0, initial)]
-    value = initial
-    for time, new in sorted(changes):
-        points += [(time - edge / 2, value), (time + edge / 2, new)]
-        value = new
-    return points
 
 
 def leg(rise, fall, lead, trail, off=0.6 * NS, down_off=0.4 * NS):
@@ -40,26 +28,7 @@ def write_table(path, lead_p, lead_n, trail_p, trail_n, **changes):
         rise, fall = COMMANDS[name]
         columns["cmd" + name], columns["hupb" + name], columns["hdn" + name] = leg(rise, fall, lead, trail)
     columns.update(changes)
-    grid = {0.0, STOP}
-    for points in columns.values():
-        grid.update(round(time, 15) for time, _ in points if 0 <= time <= STOP)
-    time = np.array(sorted(grid))
-    with open(path, "w") as handle:
-        handle.write(" " + "  ".join(f"{name:<14}" for name in COLUMNS) + "\n")
-        data = [time] + [np.interp(time, *zip(*sorted(columns[name]))) for name in COLUMNS[1:]]
-        for row in zip(*data):
-            handle.write(" " + "  ".join(f"{value:.8e}" for value in row) + "\n")
-    return path
-
-
-def run(*arguments):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                            capture_output=True, text=True, cwd=ROOT)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return result, figures
+    return tables.write_table(path, COLUMNS, columns, STOP)
 
 
 def core(path):

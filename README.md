@@ -80,10 +80,10 @@ same orientation, with a dummy shifter at each end. The two non-overlap cells si
 below the row, each under the two shifters of its own leg and in the same
 orientation, so every route of leg N is the route of leg P moved by two shifter
 pitches. Each MIM capacitor of the core is a count of one 2.22 um unit (7.75 fF):
-five units for a shifter's set capacitor, seven for its reset capacitor and three
+six units for a shifter's set capacitor, seven for its reset capacitor and one
 for the pull-up off timer. VB, SETHU and SETHD run along the shifter row, and every
-port is labelled on metal in the top cell. The core measures 269.5 um by 48.9 um
-(13,170 um2).
+port is labelled on metal in the top cell. The core measures 269.75 um by 50.91 um
+(13,733 um2, the area that signoff reports).
 
 Inside each cell the devices stand in two rows about a channel of third-metal
 tracks. The timer ramps and the shifter gate nodes are kept short and away from
@@ -161,17 +161,15 @@ Run the tests, the measurement tests and then the whole sign-off:
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is in `signoff/pending`, the list of open items, which CI prints.
 `make blocks` runs every block testbench at every corner and records the
-figures in `runs/blocks.txt`. The record in the repository was made on the files
-of the commit that added it, and every block testbench ran at every corner.
-`make mismatch` runs the block testbenches that compare the two legs' copies of
-a block on one bias (input, nov, ls, drv, leg) with 30 fixed-seed mismatch
-samples at every corner, and records the mean and sigma of each leg-to-leg skew
-in `runs/mismatch.txt`. `make crossed` runs every block testbench once at the
-crossings of process, supplies, temperature and passives that the locked corners
-leave out, and records the figures and each block's budget in
-`runs/crossed.txt`. Their configurations are in benches/blocks, outside
-signoff/, so CI does not run them. Both use 3 cores, and `make mismatch` takes
-about three hours.
+figures in `runs/blocks.txt`; `make crossed` runs them once at each crossing of
+process, supplies, temperature and passives that the locked corners leave out
+(benches/blocks/crossed.toml) and records the figures and each block's budget
+rows in `runs/crossed.txt`. `make mismatch` runs the block testbenches that
+compare the two legs' copies of a block on one bias (input, nov, ls, drv, leg)
+with 30 fixed-seed mismatch samples at every corner, and records the mean and
+sigma of each leg-to-leg skew in `runs/mismatch.txt`. Each record names the
+commit whose files it ran. These configurations are outside signoff/, so CI
+does not run them. They use 3 cores unless CORES is set.
 
 `make accuracy` checks the simulator options of `signoff/amrix.toml` against a
 fine run (gear, reltol 1e-4, abstol 1e-12, vntol 1e-6, chgtol 1e-15). It runs the
