@@ -50,7 +50,8 @@ def scratch_config(config_path, folder):
 
     # a bench of its own name has no rows, so only the mismatch samples run
     text = "\n".join(lines) + f'\n\n[vars]\nopts = "{options}"\n'
-    text += f'\n[[bench]]\nname = "accuracy"\ndeck = "{bench["deck"]}"\npost = "{bench["post"]}"\n'
+    # a fine run takes about a quarter of an hour alone and may share the machine, so it gets an hour
+    text += f'\n[[bench]]\nname = "accuracy"\ndeck = "{bench["deck"]}"\npost = "{bench["post"]}"\nminutes = 60\n'
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "accuracy.toml")
     with open(path, "w") as handle:

@@ -166,6 +166,22 @@ Shifter missed edges at the 3.6 V corners
    gated from the output buffer so that their gates do not load the latch
    nodes.
 
+Leg-to-leg width spread under mismatch
+   In the sign-off run of commit 8d4c9e1, HD2 under mismatch reached -39.2 dBc
+   (mean plus three sigma) at tt and -36.2 dBc at fast, and the width
+   difference reached 1 ns. An earlier version of this note blamed the
+   non-overlap generators, whose dead time spread by 0.13 ns (one sigma) in
+   block runs at tt. That was the wrong figure: the bias moves both legs' cells
+   alike, and the skew between two cells on one bias, which is what reaches
+   HD2, was 0.050 ns on the leading edge and 0.046 ns on the trailing edge.
+   Most of the spread in that run was simulator error of the loose options, up
+   to 0.8 ns of width difference (Runs that stopped with 'timestep too small',
+   below, and ``make accuracy``). The non-overlap cell was still the largest
+   share, because its trip inverters were 0.6 by 0.26 um in that run. Its timer
+   sources were now enlarged to 56 and 80 um2 and its trip inverters to 0.83 to
+   2.5 um2 with the PMOS the stronger side, which holds most of the threshold
+   offset and matches better for its area. @@MM@@
+
 Runs that stopped with 'timestep too small'
    In the sign-off run of commit 8d4c9e1, 25 of the 120 mismatch burst runs
    stopped, and tighter options moved the stops to other samples. Every stop

@@ -37,7 +37,7 @@ def test_scratch_config_takes_the_options_from_vars(tmp_path):
     assert config["include"] == "signoff/amrix.limits.toml"
     copy = [bench for bench in config["bench"] if bench["name"] == "accuracy"]
     assert copy == [dict(name="accuracy", deck="benches/burst.sp",
-                         post="python3 benches/measure.py burst --start 260e-9")]
+                         post="python3 benches/measure.py burst --start 260e-9", minutes=60)]
 
 
 @pytest.mark.parametrize("old, new, message", [

@@ -102,34 +102,47 @@ d50a0f6, whose verdict was SIGNOFF PASS. The row's 120 runs took 2,210 s on
 |---|---|---|---|---|---|
 | Leg skew, mean - 3 sigma to mean + 3 sigma, ns | within 0.29 | -0.135 to 0.179 | -0.211 to 0.187 | -0.128 to 0.182 | -0.230 to 0.184 |
 
-The nominal delays of the same bench (`signoff sim signoff/amrix_core.toml core
---samples 0`, with and without `--schematic`) show what the wiring costs:
+The nominal delays of the same bench show what the wiring costs (`signoff sim
+signoff/amrix_core.toml core --corner CORNER --samples 0`, with and without
+`--schematic`, on the circuit and bench of commit d9ae878, at the core's earlier
+tolerances, reltol 1e-4 and chgtol 1e-15):
 
 | Leg P delay, ns | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| Command rise to pull-up shifter output, extracted | 6.18 | 7.34 | 5.60 | 6.97 |
-| Command rise to pull-up shifter output, schematic | 4.77 | 5.31 | 4.52 | 5.19 |
-| Command fall to pull-down shifter output, extracted | 6.48 | 7.59 | 6.21 | 6.78 |
-| Command fall to pull-down shifter output, schematic | 5.02 | 5.59 | 4.99 | 4.96 |
+| Command rise to pull-up shifter output, extracted | 6.72 | 7.90 | 6.14 | 7.37 |
+| Command rise to pull-up shifter output, schematic | 5.05 | 5.65 | 4.79 | 5.34 |
+| Command fall to pull-down shifter output, extracted | 6.15 | 7.05 | 6.01 | 6.22 |
+| Command fall to pull-down shifter output, schematic | 4.93 | 5.36 | 5.03 | 4.72 |
+
+The core testbench lets the legs take turns 30 ns apart, as the standard burst
+does, and measures leg N's command and then leg P's second one, so that both
+follow the other leg's command alike. The two legs share NB and PB, and each
+timer source kicks them at the end of its ramp; a lone command's lead is
+0.25 ns (schematic) and 0.27 ns (extracted) shorter at tt than one 30 ns after
+the other leg's (see doc/failures.rst, Bias lines carry one leg's timer kick to
+the other).
 
 Every bench of `signoff/amrix.toml` simulates the extracted core. The block
 testbenches of the non-overlap cell and the shifter, and the non-overlap load of
 the input stage's, simulate the schematics, and the bias testbench loads the bias
 with the extracted core. The standard burst at tt (`signoff sim signoff/amrix.toml
-burst --corner tt --samples 0`, commit 7c1544c) gave:
+burst --corner tt --samples 0` on the circuit of commit abba339, the extracted
+columns with ngspice's `rusage` added to the testbench) gave:
 
 | Figure | Schematic | Extracted core | Extracted core, reltol 1e-4 and chgtol 1e-15 |
 |---|---|---|---|
 | pulses | 16 | 16 | 16 |
-| hd2_dbc | -79.9 | -70.7 | -117.4 |
-| width_diff_ns | -0.024 | -0.050 | -0.001 |
-| rise_ns | 5.88 | 5.87 | 5.87 |
-| fall_ns | 5.81 | 5.81 | 5.84 |
-| dead_ns | 2.58 | 2.75 | 3.02 |
+| hd2_dbc | -109.8 | -99.4 | -119.7 |
+| width_diff_ns | -0.003 | -0.0005 | -0.0001 |
+| rise_ns | 5.86 | 5.89 | 5.87 |
+| fall_ns | 5.82 | 5.79 | 5.83 |
+| lead_p_ns (command to the leading edge's middle) | 8.66 | 10.30 | 10.30 |
+| dead_ns | 2.58 | 3.45 | 3.47 |
 
-The last column ran with the tolerances of the core's own configuration and took
-19 minutes. Its difference from the middle one is numerical error of the looser
-tolerances in `signoff/amrix.toml`.
+Without mismatch the legs match so closely that the nominal HD2 is below the
+simulation's own error; it says only that the drawn legs are alike. The
+extracted core adds about 1.6 ns to each edge's delay and 0.9 ns to the least
+gap between a leg's switches.
 
 ## Ports
 
@@ -197,54 +210,43 @@ about two hours on 3 cores and is not part of CI.
 
 Almost all of a CI run is burst-length simulation: the 124 burst runs of the
 function and mismatch rows, whose sample count is fixed, four wake runs, four
-refresh runs and two power runs. No row uses the block testbenches, so they are
-not in CI.
+refresh runs and two power runs. The core's configuration adds the 120 short
+runs of its row, and DRC, LVS and extraction. No row uses the block testbenches,
+so they are not in CI.
 
 A burst run spends its time points where the circuit switches, not along its
-length. In the tt run of mismatch sample 1 in `make accuracy`, 61 % of the
-30,900 time points lie within 6 ns after an edge at an input pin, where the
-dead-time timers trip and the shifters and pre-drivers switch. Another 15 % lie
-near clock edges away from the commands and 5 % at the 1 ns largest step. The
-bad-input phase of the burst testbench was packed closer, which shortened the
-run from 3.5 to 3.28 us but saves only about 2 % of its points (220 ns at 3.3
-points a nanosecond).
+length. In a tt burst run at the options below (tt nominal, `signoff sim` with
+ngspice's `rusage`, on the circuit of commit abba339), 44 % of the 15,685
+accepted time points lie within 6 ns after an edge at an input pin, where the
+dead-time timers trip and the shifters and pre-drivers switch, and 62 % within
+10 ns. Another 21 % lie near clock edges away from the commands, and 13 % are
+steps of the 1 ns largest step. Of 21,000 steps tried, a quarter were rejected,
+and 87 % of the 232 s went into evaluating the devices (about 2.5 ms an
+iteration for the circuit's 330 PSP transistors, with four other runs on the
+machine), so the cost follows the number of steps. The bad-input phase of the burst testbench was packed closer earlier,
+which shortened the run from 3.5 to 3.28 us.
 
-The simulator options (spice.options in `signoff/amrix.toml`) are gear
-integration with reltol 5e-4, abstol 1e-12, vntol 1e-6 and chgtol 5e-15. The
-charge tolerance is set by the dead-time timers. At the earlier 1 pC the time
-step ran 0.2 to 0.6 ns across the instant where a timer trips, which made the
-width difference wrong by up to 0.8 ns and stopped about one run in five with
-'timestep too small'. In `runs/accuracy.txt` the figures at these options agree
-with the fine run within 15.4 ps at tt and 9.2 ps at fast, rise and fall times
-within 0.16 %, and none of the 32 runs stopped. At fast, though, the step still
-reaches 0.3 to 0.39 ns in the dead time before the pull-up turns on, and a run
-at 1 pC with the KLU solver stopped after a step of 0.23 ns there, so a stop in
-CI is not ruled out. The shifter and bias block testbenches keep their own,
-tighter options.
+The simulator options (spice.options in `signoff/amrix.toml`) are
+`method=gear reltol=5e-4 abstol=1e-12 vntol=1e-6 chgtol=5e-15 xtrtol=7`. The
+charge tolerance is set by the dead-time timers (doc/failures.rst, Runs that
+stopped with 'timestep too small'). ngspice lowers the truncation-error factor
+trtol from 7 to 1 when the circuit holds XSPICE devices, as the co-simulated
+sequencer is; xtrtol=7 gives the usual factor back and halves the time points
+(29,981 to 15,840 at tt on the circuit of commit 66e3eef). `runs/accuracy.txt`
+compares these options with the fine run on eight samples at tt and fast.
+Other sets were tried on the tt burst of commit abba339 against the fine run
+(lead_p, trail_p, lead_n and trail_n of 10.300, 9.377, 10.300 and 9.377 ns):
 
-One run of each testbench at these options took the CPU times below
-(`signoff sim signoff/amrix.toml BENCH --corner CORNER --samples 0` on the
-files of the commit that added this section, nominal, while the 8-core machine
-carried three to six other simulations; CI runs eight at a time).
-
-| Run | Time points | CPU time, s |
+| Options (all gear, abstol 1e-12, vntol 1e-6) | Accepted points | Largest edge-time error, ps |
 |---|---|---|
-| burst, tt | 30,720 | 397 |
-| burst, slow | 28,637 | 358 and 377 (two runs) |
-| burst, fast | 32,369 | 406 |
-| burst, slow_cold | 30,723 | 407 |
-| wake, slow | | 270 |
-| refresh, slow | | 186 |
-| power, fast at 27 C and 85 C | | 177 for both |
+| reltol 5e-4, chgtol 5e-15, xtrtol 7 (chosen) | 15,685 | 13 |
+| reltol 5e-4, chgtol 2e-14, xtrtol 7 | 10,802 | 72 |
+| reltol 5e-4, chgtol 1e-14, xtrtol 7 | 13,049 | 33 |
+| reltol 7e-4, chgtol 5e-15, xtrtol 7 | 13,892 | 16 |
+| reltol 5e-4, chgtol 5e-15, xtrtol 10 | 13,744 | 22 |
+| chosen, with a 2 ns largest step | 14,699 | 19 |
 
-Taking each wake and refresh run as long as at slow, these runs add up to
-about 51,000 CPU seconds, or 106 minutes on 8 cores, against the 45 minutes
-aimed at and the 60 budgeted. The options at 1 pC took 47 minutes in CI, but
-gave widths wrong by up to 0.8 ns and stopped 25 of the 120 mismatch runs. A
-burst run now has two to two and a half times the time points that the budget
-allows, and most of them sit at the timer trips and output edges, which the
-accuracy rule needs resolved.
+The looser sets save 10 to 30 % of the points but leave too little of the 20 ps
+rule for the spread over samples, so the chosen set stays.
 
-The core's configuration adds its row's 120 runs of about 30 s each (one at tt
-took 30 s), 2,210 s on 2 cores, so about 9 minutes of 8 cores. Their tolerances
-are tight, since reltol 5e-4 moved the skew of a sample by up to 11 ps.
+@@CITIME@@
