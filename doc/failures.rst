@@ -192,9 +192,25 @@ Runs that stopped with 'timestep too small'
    iteration ran to NaN and every shorter retry failed as well. The node named
    in the message, "pref", is only the first free node of the matrix; the KLU
    solver did not help, and a largest step of 0.2 ns stopped none of 16 runs.
-   No cell was at fault, and none was changed. The fix is the charge tolerance:
-   at chgtol 5e-15, with reltol 5e-4, abstol 1e-12 and vntol 1e-6, the step
-   stays short across the trips.
+   No cell was at fault, and none was changed. At chgtol 5e-15, with reltol
+   5e-4, abstol 1e-12 and vntol 1e-6, the step stayed short across the trips
+   and none of 32 runs stopped.
+
+CI over two hours, and the stops back
+   CI of commit 66e3eef did not finish within its two hours: a burst run took
+   about 500 s on a loaded machine, and 124 of them alone need over two hours
+   of 8 cores. ngspice lowers its truncation-error factor trtol from
+   7 to 1 when the circuit holds XSPICE devices, as the co-simulated sequencer
+   is, and xtrtol=7 gives it back, which halves the time points. The longer
+   steps brought the stops back: at fast, samples 3, 4 and 8 stopped 4.4 to
+   4.7 ns after a command edge (1.84, 2.12 and 2.61 us), again at a timer
+   trip. The burst testbench now holds a step comb, a source on its own
+   resistor with breakpoints every 0.2 ns from 2.4 to 5.6 ns after each edge of
+   its command and power-down sources, written by benches/step_comb.py. After
+   each breakpoint ngspice starts again with a short step, so no step in those
+   windows exceeds 0.2 ns. With the comb all eight fast samples ran through,
+   at about 19,300 time points each. The tt run without the comb took 15,685,
+   and that of commit 66e3eef, without xtrtol, 29,981.
 
 Equal time rows in the burst record
    At fast, one accuracy run failed in the measurement, not the simulation:

@@ -112,3 +112,17 @@ def test_file_without_columns_fails(tmp_path):
 def test_unknown_block_fails():
     result = run(VALUES, "--blocks", "nov,core", "--samples", "3")
     assert result.returncode == 2
+
+
+def test_one_corner_leaves_the_others_out(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "mismatch_values.csv"), "--corners", "tt"],
+                            capture_output=True, text=True)
+    rows = [line.split()[1] for line in result.stdout.splitlines() if line and not line.startswith("#")
+            and line.split()[0] in ("input", "nov", "ls", "drv", "leg")]
+    assert rows and set(rows) == {"tt"}
+
+
+def test_unknown_corner_fails():
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "mismatch_values.csv"), "--corners", "nokit"],
+                            capture_output=True, text=True)
+    assert result.returncode == 2

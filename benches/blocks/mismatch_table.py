@@ -90,7 +90,7 @@ def cell(value, width=9):
     return f"{'FAILED' if value is None else f'{value:.4f}':>{width}}"
 
 
-def table(values, blocks, samples=SAMPLES):
+def table(values, blocks, samples=SAMPLES, corners=CORNERS):
     statistics, per_sample = values
     missing = []
     lines = [
@@ -101,7 +101,7 @@ def table(values, blocks, samples=SAMPLES):
     for block, edges in SKEWS:
         if block not in blocks:
             continue
-        for corner in CORNERS:
+        for corner in corners:
             fields = [f"{block:<6} {corner:<10}"]
             sigmas = []
             for edge, figure in edges:
@@ -119,7 +119,7 @@ def table(values, blocks, samples=SAMPLES):
             "# dead time of one non-overlap cell over the same samples, in ns",
             f"{'corner':<10} {'least':>9} {'most_on':>9} {'most_off':>9}",
         ]
-        for corner in CORNERS:
+        for corner in corners:
             dead = [worst(per_sample, row, corner, samples, pick, missing) for row, pick in DEAD_ROWS]
             lines.append(f"{corner:<10} " + " ".join(cell(value) for value in dead))
     return lines, missing
@@ -130,15 +130,21 @@ def main(argv=None):
     parser.add_argument("values")
     parser.add_argument("--blocks", default=",".join(block for block, _ in SKEWS))
     parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--corners", default=",".join(CORNERS))
     args = parser.parse_args(argv)
 
     blocks = args.blocks.split(",")
+    corners = args.corners.split(",")
+    strange = [corner for corner in corners if corner not in CORNERS]
+    if strange:
+        print(f"mismatch_table.py: unknown corner(s) {', '.join(strange)}", file=sys.stderr)
+        return 2
     unknown = [block for block in blocks if block not in dict(SKEWS)]
     if unknown:
         print(f"mismatch_table.py: unknown block(s) {', '.join(unknown)}", file=sys.stderr)
         return 2
     try:
-        lines, missing = table(read_values(args.values), blocks, args.samples)
+        lines, missing = table(read_values(args.values), blocks, args.samples, corners)
     except TableError as error:
         print(f"mismatch_table.py: {error}", file=sys.stderr)
         return 1

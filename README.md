@@ -32,44 +32,7 @@ delays equal.
 
 ## Results
 
-All figures below are from the transistor schematic with estimated wire loads,
-made before amrix_core was drawn, with the sequencer co-simulated, from one run of
-`signoff run signoff/amrix.toml` on commit 8d4c9e1 in a clean clone (report in
-build/signoff/amrix/report.json of that run). Nominal figures are the plain run
-at each corner. The mismatch rows take 30 fixed-seed samples at each corner.
-Every row that is not met is listed, with its reason, in `signoff/pending`.
-
-| Row | Limit | tt | slow | fast | slow_cold | Status |
-|---|---|---|---|---|---|---|
-| Correct pulses (function, function_tt) | 16 | 16 | 16 | 16 | 16 | met |
-| Rise time, ns | at most 12 | 5.88 | 8.30 | 4.63 | 5.97 | met |
-| Fall time, ns | at most 12 | 5.81 | 7.87 | 4.70 | 5.60 | met |
-| HD2 nominal, dBc | | -72.2 | -75.0 | -69.7 | -63.8 | for information |
-| HD2 mean + 3 sigma, dBc | at most -40 | -39.2 | -45.8 | -36.2 | -40.9 | open |
-| SRDP mean + 3 sigma, % | at most 15 | 1.5 | 6.1 | 2.2 | 6.9 | open |
-| Width difference mean +/- 3 sigma, ns | within 1 | -1.00 to 0.98 | -0.53 to 0.48 | -1.06 to 0.80 | -0.67 to 0.75 | open |
-| Least gap between a leg's switches, ns | at least 0 | 2.26 | 2.37 | 2.14 | 2.15 | open |
-| Wake-up to first valid pulse, ns | at most 500 | 329.6 | 331.5 | 328.8 | 330.4 | met |
-| Output excursion in power-down and wake-up, mV | at most 50 | 5e-6 | 0.0015 | 2e-5 | 6e-7 | met |
-| Enabled idle current, uA | at most 60 | 33.8 | | | | met |
-| Power-down current at 85 C, uA | at most 2 | | | 0.96 | | met |
-| Least gap with commands across the refresh, ns | at least 0 | 2.87 | 3.21 | 2.92 | 2.61 | met |
-| Unexpected excursions across the refresh | 0 | 0 | 0 | 0 | 0 | met |
-| Lowest output voltage (vout_min_v), V | | -0.85 | -0.72 | -0.97 | -0.91 | for information |
-
-The four mismatch rows are open. In that run 25 of the 120 mismatch runs stopped
-with ngspice's 'timestep too small', so the mismatch figures above come only
-from the samples that finished (24 at tt, 30 at slow, 20 at fast and 21 at
-slow_cold) and are not row results. Even so, HD2 misses -40 dBc at tt and fast,
-and the width difference reaches the 1 ns limit. Block runs with mismatch put
-most of the leg-to-leg timing spread in the non-overlap generators, whose dead
-time varies by 0.13 ns (one sigma) at tt against 0.02 ns for a shifter and
-0.004 ns for a pre-driver. The idle and power-down currents leave out the
-sequencer's own flip-flops, because d_cosim draws no supply current.
-
-The model, the sequencer's own bench and reset test, its layout flow, three of
-the four planted faults and the datasheet are not built yet and are listed in
-`signoff/pending`.
+@@RESULTS@@
 
 ## Matched core
 
@@ -94,13 +57,7 @@ to each of them.
 `signoff/amrix_core.toml` judges the core alone: DRC, LVS, extraction, the layout
 fault, and one row, the delay of leg N minus that of leg P from each command to
 its shifter output (benches/core.sp), over 30 mismatch samples at each corner.
-The figures below are from `signoff run signoff/amrix_core.toml -j 2` on commit
-d50a0f6, whose verdict was SIGNOFF PASS. The row's 120 runs took 2,210 s on
-2 cores.
-
-| Row | Limit | tt | slow | fast | slow_cold |
-|---|---|---|---|---|---|
-| Leg skew, mean - 3 sigma to mean + 3 sigma, ns | within 0.29 | -0.135 to 0.179 | -0.211 to 0.187 | -0.128 to 0.182 | -0.230 to 0.184 |
+@@CORE@@
 
 The nominal delays of the same bench show what the wiring costs (`signoff sim
 signoff/amrix_core.toml core --corner CORNER --samples 0`, with and without
