@@ -141,10 +141,14 @@ built is also listed in ``signoff/pending``.
        the step short there is part of the option string, given whole in
        ``signoff/amrix.toml``: ``method=gear reltol=5e-4 abstol=1e-12
        vntol=1e-6 chgtol=5e-15 xtrtol=7``. xtrtol=7 gives back ngspice's usual
-       truncation factor, which it drops to 1 when XSPICE devices are present.
-       CI time and CPU time are measured and recorded.
+       truncation factor, which it drops to 1 when XSPICE devices are present,
+       and halves the time points; the longer steps it allows are held under
+       0.2 ns at the timer trips by a step comb in the burst testbench. CI time
+       and CPU time are measured and recorded.
      - ``make accuracy`` (runs/accuracy.txt, eight samples at tt and fast
-       against a fine run); no stop in the CI run; README, section Run time.
+       against a fine run: the width difference meets the 20 ps rule, each
+       leg's edge times do not); no stop in the CI run; README, section Run
+       time, where the CI time is over the 60 minutes.
    * - DR18
      - The planted edge fault (a pull-up at half width) barely failed and moved
        no model figure.

@@ -210,7 +210,11 @@ CI over two hours, and the stops back
    each breakpoint ngspice starts again with a short step, so no step in those
    windows exceeds 0.2 ns. With the comb all eight fast samples ran through,
    at about 19,300 time points each. The tt run without the comb took 15,685,
-   and that of commit 66e3eef, without xtrtol, 29,981.
+   and that of commit 66e3eef, without xtrtol, 29,981. This is not yet clean:
+   after each breakpoint ngspice restarts with a first-order step, and at tt
+   each leg's leading edge came out 21 to 42 ps later than in the fine run,
+   beyond the 20 ps rule of ``make accuracy``, while the width difference
+   stayed within 17 ps. That miss is open.
 
 Equal time rows in the burst record
    At fast, one accuracy run failed in the measurement, not the simulation:
@@ -234,3 +238,22 @@ Bias lines carry one leg's timer kick to the other
    shorter at tt, so the first pulse of a burst is about that much longer. The standard burst
    includes it in its figures; a Gaussian burst is judged with the model.
 
+Open failures
+-------------
+
+Shoot-through after a glitch a little longer than the dead time
+   In the CI run of commit 3688084, slow_cold mismatch sample 3 turned leg P's
+   pull-up on 3.2 ns after the 5 ns glitch of the bad-input phase had ended,
+   kept it on for 2 ns, and turned the pull-down back on 0.8 ns after the
+   pull-up had come on: both switches were on together for 1.2 ns, and OUTP
+   rose to 2.7 V. Samples 6, 16 and 24 at slow_cold left only 1.0 to 1.4 ns
+   after a 5 ns glitch, on either leg; every other run left at least 2.39 ns.
+   The pull-down's timer starts when UPB rises and does not wait for the
+   pull-up to be off. The likely cause is a command a little longer than the
+   dead time, which leaves a runt of well under a nanosecond on UPB that the
+   pull-up shifter's latch takes late; the shifter is verified for pulses of
+   2 ns and more. UPB was not saved in that run, so the runt is inferred, not
+   seen. No fix has been tried yet. Two are in view: a least width for UPB's
+   low pulse in the non-overlap cell, or a pull-down timer that starts from
+   the pull-up shifter's output rather than from UPB. The row is listed as
+   unmet in ``signoff/pending``.

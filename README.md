@@ -32,7 +32,49 @@ delays equal.
 
 ## Results
 
-@@RESULTS@@
+All figures below are from one CI run (`.ci/run` with an empty HOME) of commit
+3688084 in a clean clone, reports build/signoff/amrix/report.json and
+build/signoff/amrix_core/report.json of that run. Every bench of
+`signoff/amrix.toml` simulates the drawn and extracted core (amrix_core, with its
+wiring capacitance) together with the schematics of the other blocks, which carry
+estimated wire loads; the sequencer is co-simulated from its SystemVerilog.
+signoff's table calls these netlists "schematic", since most blocks are. Nominal
+figures are the plain run at each corner; the mismatch rows take 30 fixed-seed
+samples at each corner. Every row that is not met is listed, with its reason, in
+`signoff/pending`.
+
+| Row | Limit | tt | slow | fast | slow_cold | Status |
+|---|---|---|---|---|---|---|
+| Correct pulses (function, function_tt) | 16 | 16 | 16 | 16 | 16 | met |
+| Rise time, ns | at most 12 | 5.91 | 8.26 | 4.64 | 6.01 | met |
+| Fall time, ns | at most 12 | 5.79 | 7.89 | 4.75 | 5.64 | met |
+| HD2 nominal, dBc | | -96.4 | -115.1 | -105.6 | -107.0 | for information |
+| HD2 mean + 3 sigma, dBc (hd2, hd2_stretch) | at most -40 (stretch -46) | -61.2 | -55.9 | -64.6 | -58.5 | met, stretch met |
+| SRDP mean + 3 sigma, % | at most 15 | 2.4 | 5.3 | 3.1 | 7.6 | met |
+| Width difference mean +/- 3 sigma, ns | within 1 | -0.13 to 0.15 | -0.17 to 0.20 | -0.11 to 0.13 | -0.15 to 0.17 | met |
+| Least gap between a leg's switches over 30 samples, ns | at least 0 | 2.39 | 3.20 | 3.16 | -1.20 | open |
+| Wake-up to first valid pulse, ns | at most 500 | 331.9 | 334.7 | 330.5 | 332.8 | met |
+| Output excursion in power-down and wake-up, mV | at most 50 | 7e-6 | 0.0023 | 2e-5 | 2e-6 | met |
+| Enabled idle current, uA | at most 60 | 37.1 | | | | met |
+| Power-down current at 85 C, uA | at most 2 | | | 1.18 | | met |
+| Least gap with commands across the refresh, ns | at least 0 | 3.97 | 3.91 | 4.10 | 3.52 | met |
+| Unexpected excursions across the refresh | 0 | 0 | 0 | 0 | 0 | met |
+| Lowest output voltage (vout_min_v, nominal), V | | -0.84 | -0.72 | -0.95 | -0.90 | for information |
+
+HD2 and the width difference now meet their limits with margin at every corner,
+and HD2 its -46 dBc stretch by 9.9 dB at the worst corner (slow). Without
+mismatch the legs match below the simulation's own error. The least gap between
+a leg's switches is open: in slow_cold sample 3 leg P's pull-up and pull-down
+were on together for 1.2 ns after the 5 ns glitch of the bad-input phase, and
+three more slow_cold samples left only 1.0 to 1.4 ns after a 5 ns glitch (see
+doc/failures.rst, Shoot-through after a glitch a little longer than the dead
+time). The other 116 runs leave at least 2.39 ns. The idle and
+power-down currents leave out the sequencer's own flip-flops, because d_cosim
+draws no supply current.
+
+The model, the sequencer's own bench and reset test, its layout flow, three of
+the four planted faults and the datasheet are not built yet and are listed in
+`signoff/pending`.
 
 ## Matched core
 
@@ -146,8 +188,10 @@ fine run (gear, reltol 1e-4, abstol 1e-12, vntol 1e-6, chgtol 1e-15). It runs th
 burst testbench on eight mismatch samples at tt and at fast with each set and
 records both sets of figures in `runs/accuracy.txt`. It fails when a run stops,
 when the width difference or a leg's leading or trailing edge time differs by
-more than 20 ps, or when a rise or fall time differs by more than 2 %. It takes
-about two hours on 3 cores and is not part of CI.
+more than 20 ps, or when a rise or fall time differs by more than 2 %. At tt the
+eight runs of the chosen set took 5 minutes and those of the fine set 17 minutes
+on 8 cores (`python3 benches/accuracy.py -j 8`; `make accuracy` uses 3). It is
+not part of CI.
 
 ## Repository
 
@@ -155,7 +199,7 @@ about two hours on 3 cores and is not part of CI.
 |---|---|
 | cells | One SPICE subcircuit a block. amrix_core and amrix are the levels above the leaf cells. amrix_seqwrap holds the sequencer's co-simulation, clock gate and output buffers. |
 | rtl | The wake-up sequencer in SystemVerilog. |
-| benches | The testbenches of the whole macro (burst, wake, power, refresh), the measurement code and the accuracy check. |
+| benches | The testbenches of the whole macro (burst, wake, power, refresh) and the core, the measurement code, the accuracy check and the generator of the burst's step comb. |
 | benches/blocks | Block testbenches, run at each corner by `make blocks`. |
 | signoff | The sign-off configuration, the copy of the locked limits and the open items. |
 | layout | The KLayout script that draws amrix_core from the kit's PCells, and the one that plots it. |
@@ -206,4 +250,37 @@ Other sets were tried on the tt burst of commit abba339 against the fine run
 The looser sets save 10 to 30 % of the points but leave too little of the 20 ps
 rule for the spread over samples, so the chosen set stays.
 
-@@CITIME@@
+On eight mismatch samples at fast, the chosen set without more stopped three runs
+with 'timestep too small' at timer trips, because xtrtol=7 lets the step grow
+across them (doc/failures.rst, CI over two hours, and the stops back). The burst
+testbench therefore holds a step comb, breakpoints every 0.2 ns from 2.4 to 5.6 ns
+after each command and power-down edge, written by benches/step_comb.py; a test
+checks that the comb follows the testbench's sources. With it the eight fast
+samples ran through at about 19,300 time points each. xtrtol=3 without the comb
+took 22,300 points on the first four fast samples, which did not stop, and was
+dropped as the dearer cure.
+
+The comb costs accuracy on the edge times. Against the fine run on the same
+testbench, eight tt samples gave width differences within 17 ps, inside the
+20 ps rule, but each leg's leading edge 21 to 42 ps late, because after every
+breakpoint ngspice restarts with a first-order step. Both legs move alike, so
+leg N's lead minus leg P's differs from the fine run by at most 18 ps. Rise and
+fall times agree within 0.7 %. @@FASTACC@@ The rule on each leg's edge times
+is therefore not met; the width difference, which sets HD2, is.
+
+CI (`.ci/run` with an empty HOME, in a clean clone of commit 3688084, on this
+8-core machine with nothing else running) took 85 min 17 s of wall time and
+664 min of CPU time (660 min 47 s user, 3 min 12 s system). Of the summed run
+times of its simulations (39,651 s, the time from each run's deck to its log),
+the 124 burst runs took 89.7 % (35,555 s, 287 s each on average), the wake runs
+2.5 %, the refresh runs 1.7 %, the power runs 0.3 % and the core's 120 runs
+5.8 %. The build, the layout and the tests took under a minute. That is over
+the 60 minutes budgeted and the 45 aimed at, though inside CI's two hours. The
+core's configuration ran at the burst's tolerances in that run, which stopped
+two of its runs at fast; it is back at its tight tolerances, @@CORERERUN@@
+
+To fit 60 minutes a burst run would have to take about 170 s on a loaded core
+instead of 287 s. The options that would give that (above) miss the accuracy
+rule, and each burst run's 124 copies are fixed by the rows' samples and
+corners, so the remaining room is in the circuit's count of transistor
+evaluations: 87 % of a run is spent evaluating the 330 PSP transistors.
