@@ -147,8 +147,11 @@ built is also listed in ``signoff/pending``.
        and CPU time are measured and recorded.
      - ``make accuracy`` (runs/accuracy.txt, eight samples at tt and fast
        against a fine run: the width difference meets the 20 ps rule, each
-       leg's edge times do not); no stop in the CI run; README, section Run
-       time, where the CI time is over the 60 minutes.
+       leg's edge times do not); no burst, wake, refresh or power run stopped
+       in the CI run of commit 3688084, and the core's runs, two of which
+       stopped there at loosened tolerances, ran through at their tight ones
+       on commit 57093dc; README, section Run time, where the CI time of
+       85 minutes is over the 60 budgeted.
    * - DR18
      - The planted edge fault (a pull-up at half width) barely failed and moved
        no model figure.

@@ -69,6 +69,10 @@ Slow VB settling
    gates and replica. A fast-charge current now switches onto VB at release,
    once PB is up, and a replica detector turns it off about 25 mV below the
    final VB. VB settles in 49 to 72 ns.
+   When the timer sources were later enlarged for matching, their gates on PB
+   and NB slowed it again: VB now settles in 83 to 138 ns (runs/blocks.txt,
+   slow the longest), inside the four settle cycles of 143 ns before EN, but
+   with only 5 ns to spare at slow.
 
 Drawn core
 ----------
@@ -178,9 +182,13 @@ Leg-to-leg width spread under mismatch
    to 0.8 ns of width difference (Runs that stopped with 'timestep too small',
    below, and ``make accuracy``). The non-overlap cell was still the largest
    share, because its trip inverters were 0.6 by 0.26 um in that run. Its timer
-   sources were now enlarged to 56 and 80 um2 and its trip inverters to 0.83 to
-   2.5 um2 with the PMOS the stronger side, which holds most of the threshold
-   offset and matches better for its area. @@MM@@
+   sources have since been enlarged to 56 and 80 um2 and its trip inverters to
+   0.83 to 2.5 um2 with the PMOS the stronger side, which holds most of the
+   threshold offset and matches better for its area. The extracted core's
+   leg-to-leg delay difference over 30 samples now lies within -0.156 to 0.182
+   ns (mean plus or minus three sigma) at every corner (``signoff run
+   signoff/amrix_core.toml`` on commit 57093dc), and the whole macro's width
+   difference within -0.17 to 0.20 ns (CI run of commit 3688084).
 
 Runs that stopped with 'timestep too small'
    In the sign-off run of commit 8d4c9e1, 25 of the 120 mismatch burst runs

@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "step_comb.py"
 DECK = ROOT / "benches" / "burst.sp"
@@ -54,25 +56,14 @@ def test_moved_source_fails_the_check(tmp_path):
     assert run("--deck", deck, "--check").returncode == 1
 
 
-def test_garbled_source_fails(tmp_path):
+@pytest.mark.parametrize("old, new, says", [
+    ("pulse(0 1 10n 1n 1n 20n {period} 2)", "pulse(0 1 10n 1n)", "eight pulse parameters"),
+    ("vin1g c 0 pwl(0 0 1u 0)", "vin1g c 0 0", "vin1g"),
+    ("vpd e 0 pwl(0 1 5n 1 6n 0)\n", "", "vpd"),
+])
+def test_garbled_constant_or_missing_source_fails(tmp_path, old, new, says):
     deck = tmp_path / "burst.sp"
-    deck.write_text(SMALL.replace("pulse(0 1 10n 1n 1n 20n {period} 2)", "pulse(0 1 10n 1n)"))
+    deck.write_text(SMALL.replace(old, new))
     result = run("--deck", deck)
     assert result.returncode == 2
-    assert "eight pulse parameters" in result.stderr
-
-
-def test_constant_source_fails(tmp_path):
-    deck = tmp_path / "burst.sp"
-    deck.write_text(SMALL.replace("vin1g c 0 pwl(0 0 1u 0)", "vin1g c 0 0"))
-    result = run("--deck", deck)
-    assert result.returncode == 2
-    assert "vin1g" in result.stderr
-
-
-def test_missing_source_fails(tmp_path):
-    deck = tmp_path / "burst.sp"
-    deck.write_text(SMALL.replace("vpd e 0 pwl(0 1 5n 1 6n 0)\n", ""))
-    result = run("--deck", deck)
-    assert result.returncode == 2
-    assert "vpd" in result.stderr
+    assert says in result.stderr

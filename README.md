@@ -34,7 +34,8 @@ delays equal.
 
 All figures below are from one CI run (`.ci/run` with an empty HOME) of commit
 3688084 in a clean clone, reports build/signoff/amrix/report.json and
-build/signoff/amrix_core/report.json of that run. Every bench of
+build/signoff/amrix_core/report.json of that run, whose table and values are
+copied into runs/signoff-table.md and runs/signoff-values.csv. Every bench of
 `signoff/amrix.toml` simulates the drawn and extracted core (amrix_core, with its
 wiring capacitance) together with the schematics of the other blocks, which carry
 estimated wire loads; the sequencer is co-simulated from its SystemVerilog.
@@ -99,7 +100,14 @@ to each of them.
 `signoff/amrix_core.toml` judges the core alone: DRC, LVS, extraction, the layout
 fault, and one row, the delay of leg N minus that of leg P from each command to
 its shifter output (benches/core.sp), over 30 mismatch samples at each corner.
-@@CORE@@
+The figures below are from `signoff run signoff/amrix_core.toml -j 4` on commit
+57093dc, whose verdict was SIGNOFF PASS (DRC, LVS, extraction, the layout fault
+and the row). It ran after the CI run, with the core's tight tolerances restored,
+while other simulations shared the machine.
+
+| Row | Limit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| Leg skew, mean - 3 sigma to mean + 3 sigma, ns | within 0.29 | -0.146 to 0.132 | -0.156 to 0.182 | -0.149 to 0.123 | -0.146 to 0.167 |
 
 The nominal delays of the same bench show what the wiring costs (`signoff sim
 signoff/amrix_core.toml core --corner CORNER --samples 0`, with and without
@@ -179,8 +187,11 @@ process, supplies, temperature and passives that the locked corners leave out
 rows in `runs/crossed.txt`. `make mismatch` runs the block testbenches that
 compare the two legs' copies of a block on one bias (input, nov, ls, drv, leg)
 with 30 fixed-seed mismatch samples at every corner, and records the mean and
-sigma of each leg-to-leg skew in `runs/mismatch.txt`. Each record names the
-commit whose files it ran. These configurations are outside signoff/, so CI
+sigma of each leg-to-leg skew in `runs/mismatch.txt` (CORNER=tt runs one
+corner). Each record names the commit whose files it ran. `runs/mismatch.txt`
+has not been made for the present circuit: its run was stopped for lack of
+time, so the leg-to-leg figures of the drawn core stand in (section Matched
+core). These configurations are outside signoff/, so CI
 does not run them. They use 3 cores unless CORES is set.
 
 `make accuracy` checks the simulator options of `signoff/amrix.toml` against a
@@ -224,8 +235,9 @@ dead-time timers trip and the shifters and pre-drivers switch, and 62 % within
 steps of the 1 ns largest step. Of 21,000 steps tried, a quarter were rejected,
 and 87 % of the 232 s went into evaluating the devices (about 2.5 ms an
 iteration for the circuit's 330 PSP transistors, with four other runs on the
-machine), so the cost follows the number of steps. The bad-input phase of the burst testbench was packed closer earlier,
-which shortened the run from 3.5 to 3.28 us.
+machine), so the cost follows the number of steps. The bad-input phase of the
+burst testbench was packed closer earlier, which shortened the run from 3.5 to
+3.28 us.
 
 The simulator options (spice.options in `signoff/amrix.toml`) are
 `method=gear reltol=5e-4 abstol=1e-12 vntol=1e-6 chgtol=5e-15 xtrtol=7`. The
@@ -235,8 +247,9 @@ trtol from 7 to 1 when the circuit holds XSPICE devices, as the co-simulated
 sequencer is; xtrtol=7 gives the usual factor back and halves the time points
 (29,981 to 15,840 at tt on the circuit of commit 66e3eef). `runs/accuracy.txt`
 compares these options with the fine run on eight samples at tt and fast.
-Other sets were tried on the tt burst of commit abba339 against the fine run
-(lead_p, trail_p, lead_n and trail_n of 10.300, 9.377, 10.300 and 9.377 ns):
+Other sets were tried on the tt burst of commit abba339, before the step comb
+below, against the fine run (lead_p, trail_p, lead_n and trail_n of 10.300,
+9.377, 10.300 and 9.377 ns):
 
 | Options (all gear, abstol 1e-12, vntol 1e-6) | Accepted points | Largest edge-time error, ps |
 |---|---|---|
@@ -250,34 +263,43 @@ Other sets were tried on the tt burst of commit abba339 against the fine run
 The looser sets save 10 to 30 % of the points but leave too little of the 20 ps
 rule for the spread over samples, so the chosen set stays.
 
-On eight mismatch samples at fast, the chosen set without more stopped three runs
-with 'timestep too small' at timer trips, because xtrtol=7 lets the step grow
-across them (doc/failures.rst, CI over two hours, and the stops back). The burst
-testbench therefore holds a step comb, breakpoints every 0.2 ns from 2.4 to 5.6 ns
-after each command and power-down edge, written by benches/step_comb.py; a test
-checks that the comb follows the testbench's sources. With it the eight fast
-samples ran through at about 19,300 time points each. xtrtol=3 without the comb
-took 22,300 points on the first four fast samples, which did not stop, and was
-dropped as the dearer cure.
+On eight mismatch samples at fast, the chosen set without more stopped three
+runs with 'timestep too small' at timer trips, because xtrtol=7 lets the step
+grow across them (doc/failures.rst, CI over two hours, and the stops back). The
+burst testbench therefore holds a step comb, breakpoints every 0.2 ns from 2.4
+to 5.6 ns after each command and power-down edge, written by
+benches/step_comb.py; a test checks that the comb follows the testbench's
+sources. With it the eight fast samples ran through at about 19,300 time points
+each. xtrtol=3 without the comb took 22,300 points on the first four fast
+samples, which did not stop, and was dropped as the dearer cure.
 
 The comb costs accuracy on the edge times. Against the fine run on the same
-testbench, eight tt samples gave width differences within 17 ps, inside the
-20 ps rule, but each leg's leading edge 21 to 42 ps late, because after every
-breakpoint ngspice restarts with a first-order step. Both legs move alike, so
+testbench, eight tt samples gave width differences within 17 ps, inside the 20
+ps rule, but each leg's leading edge 21 to 42 ps late, most likely because
+after every breakpoint ngspice restarts with a first-order step (without the
+comb the leads were 1 to 22 ps late). Both legs move alike, so
 leg N's lead minus leg P's differs from the fine run by at most 18 ps. Rise and
-fall times agree within 0.7 %. @@FASTACC@@ The rule on each leg's edge times
-is therefore not met; the width difference, which sets HD2, is.
+fall times agree within 0.7 %. At fast the width differences agree within 17.4
+ps, each leg's leading edge within 24 ps and its trailing edge within 7 ps, and
+rise and fall times within 0.82 %. None of the 32 runs stopped. The runs were
+made on the circuit and testbench of commit fcc8793, which later commits did not
+change. The rule on each leg's edge times is therefore not met; the width
+difference, which sets HD2, is.
 
 CI (`.ci/run` with an empty HOME, in a clean clone of commit 3688084, on this
-8-core machine with nothing else running) took 85 min 17 s of wall time and
-664 min of CPU time (660 min 47 s user, 3 min 12 s system). Of the summed run
-times of its simulations (39,651 s, the time from each run's deck to its log),
-the 124 burst runs took 89.7 % (35,555 s, 287 s each on average), the wake runs
-2.5 %, the refresh runs 1.7 %, the power runs 0.3 % and the core's 120 runs
-5.8 %. The build, the layout and the tests took under a minute. That is over
-the 60 minutes budgeted and the 45 aimed at, though inside CI's two hours. The
-core's configuration ran at the burst's tolerances in that run, which stopped
-two of its runs at fast; it is back at its tight tolerances, @@CORERERUN@@
+8-core machine with nothing else running) took 85 min 17 s of wall time and 664
+min of CPU time (660 min 47 s user, 3 min 12 s system). Of the summed run times
+of its simulations (39,651 s, the time from each run's deck to its log), the 124
+burst runs took 89.7 % (35,555 s, 287 s each on average), the wake runs 2.5 %,
+the refresh runs 1.7 %, the power runs 0.3 % and the core's 120 runs 5.8 %. The
+build, the layout and the tests took under a minute. That is over the 60 minutes
+budgeted and the 45 aimed at, though inside CI's two hours. The core's
+configuration ran at the burst's tolerances in that run, which stopped two of
+its runs at fast; it is back at its tight tolerances, reltol 1e-4 and chgtol
+1e-15, and its rerun on commit 57093dc passed with no stop (Matched core). Its
+120 runs then took 7,066 s summed, 59 s each, while the fast part of `make
+accuracy` shared the machine; alone they would add about 5 minutes to CI, which
+puts it at about 90 minutes.
 
 To fit 60 minutes a burst run would have to take about 170 s on a loaded core
 instead of 287 s. The options that would give that (above) miss the accuracy
