@@ -219,10 +219,11 @@ CI over two hours, and the stops back
    windows exceeds 0.2 ns. With the comb all eight fast samples ran through,
    at about 19,300 time points each. The tt run without the comb took 15,685,
    and that of commit 66e3eef, without xtrtol, 29,981. This is not yet clean:
-   after each breakpoint ngspice restarts with a first-order step, and at tt
-   each leg's leading edge came out 21 to 42 ps later than in the fine run,
-   beyond the 20 ps rule of ``make accuracy``, while the width difference
-   stayed within 17 ps. That miss is open.
+   after each breakpoint ngspice restarts with a first-order step, most likely
+   the reason why each leg's leading edge came out 21 to 42 ps later than in
+   the fine run at tt and up to 24 ps at fast, beyond the 20 ps rule of ``make
+   accuracy``, while the width difference stayed within 17.4 ps
+   (runs/accuracy.txt). That miss is open.
 
 Equal time rows in the burst record
    At fast, one accuracy run failed in the measurement, not the simulation:
