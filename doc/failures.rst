@@ -184,11 +184,13 @@ Leg-to-leg width spread under mismatch
    share, because its trip inverters were 0.6 by 0.26 um in that run. Its timer
    sources have since been enlarged to 56 and 80 um2 and its trip inverters to
    0.83 to 2.5 um2 with the PMOS the stronger side, which holds most of the
-   threshold offset and matches better for its area. The extracted core's
-   leg-to-leg delay difference over 30 samples now lies within -0.156 to 0.182
-   ns (mean plus or minus three sigma) at every corner (``signoff run
-   signoff/amrix_core.toml`` on commit 57093dc), and the whole macro's width
-   difference within -0.17 to 0.20 ns (CI run of commit 3688084).
+   threshold offset and matches better for its area. Two cells on one bias now
+   differ by 0.018 ns (one sigma) on each edge at tt (runs/mismatch.txt, commit
+   f643735). The extracted core's leg-to-leg delay difference over 30 samples
+   now lies within -0.156 to 0.182 ns (mean plus or minus three sigma) at every
+   corner (``signoff run signoff/amrix_core.toml`` on commit 57093dc), and the
+   whole macro's width difference within -0.17 to 0.20 ns (CI run of commit
+   3688084).
 
 Runs that stopped with 'timestep too small'
    In the sign-off run of commit 8d4c9e1, 25 of the 120 mismatch burst runs

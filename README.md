@@ -180,19 +180,22 @@ Run the tests, the measurement tests and then the whole sign-off:
 `make check` ends with the last line of `signoff run signoff/amrix.toml`. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is in `signoff/pending`, the list of open items, which CI prints.
-`make blocks` runs every block testbench at every corner and records the
-figures in `runs/blocks.txt`; `make crossed` runs them once at each crossing of
-process, supplies, temperature and passives that the locked corners leave out
+`make blocks` runs every block testbench at every corner and records the figures
+in `runs/blocks.txt`; `make crossed` runs them once at each crossing of process,
+supplies, temperature and passives that the locked corners leave out
 (benches/blocks/crossed.toml) and records the figures and each block's budget
 rows in `runs/crossed.txt`. `make mismatch` runs the block testbenches that
 compare the two legs' copies of a block on one bias (input, nov, ls, drv, leg)
 with 30 fixed-seed mismatch samples at every corner, and records the mean and
 sigma of each leg-to-leg skew in `runs/mismatch.txt` (CORNER=tt runs one
 corner). Each record names the commit whose files it ran. `runs/mismatch.txt`
-has not been made for the present circuit: its run was stopped for lack of
-time, so the leg-to-leg figures of the drawn core stand in (section Matched
-core). These configurations are outside signoff/, so CI
-does not run them. They use 3 cores unless CORES is set.
+holds tt only for the present circuit (`CORNER=tt CORES=8 make mismatch` on
+commit f643735): two non-overlap cells on one bias differ by 0.018 ns (one
+sigma) on each edge, a shifter by 0.012 and 0.009 ns, the input stage by 0.013
+and 0.006 ns, the pre-drivers by 0.005 ns and the legs by 0.014 and 0.008 ns.
+The other corners were not run for lack of time; the drawn core's leg-to-leg row
+covers them (section Matched core). These configurations are outside signoff/,
+so CI does not run them. They use 3 cores unless CORES is set.
 
 `make accuracy` checks the simulator options of `signoff/amrix.toml` against a
 fine run (gear, reltol 1e-4, abstol 1e-12, vntol 1e-6, chgtol 1e-15). It runs the
