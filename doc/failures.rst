@@ -204,7 +204,7 @@ Runs that stopped with 'timestep too small'
    solver did not help, and a largest step of 0.2 ns stopped none of 16 runs.
    No cell was at fault, and none was changed. At chgtol 5e-15, with reltol
    5e-4, abstol 1e-12 and vntol 1e-6, the step stayed short across the trips
-   and none of 32 runs stopped.
+   and none of the 32 runs of ``make accuracy`` on commit 78a1a6a stopped.
 
 CI over two hours, and the stops back
    CI of commit 66e3eef did not finish within its two hours: a burst run took
@@ -219,7 +219,8 @@ CI over two hours, and the stops back
    its command and power-down sources, written by benches/step_comb.py. After
    each breakpoint ngspice starts again with a short step, so no step in those
    windows exceeds 0.2 ns. With the comb all eight fast samples ran through,
-   at about 19,300 time points each. The tt run without the comb took 15,685,
+   at about 19,300 time points each, and none of the 124 burst runs of the CI
+   run of commit 3688084 stopped. The tt run without the comb took 15,685,
    and that of commit 66e3eef, without xtrtol, 29,981. This is not yet clean:
    after each breakpoint ngspice restarts with a first-order step, most likely
    the reason why each leg's leading edge came out 21 to 42 ps later than in
