@@ -8,6 +8,7 @@ import numpy as np
 
 COLUMNS = ("time", "outp", "outn", "in1", "in2", "pd", "en", "gpp", "gnp", "gpn", "gnn", "vddh")
 CORE_COLUMNS = ("time", "cmdp", "cmdn", "hupbp", "hupbn", "hdnp", "hdnn", "vdd", "vddh")
+RUNT_COLUMNS = ("time", "cmd", "gp", "gn", "vddh")
 LOGIC_V = 0.6
 CONDUCT_V = 0.4
 BURST_PERIOD_S = 1 / 3.5e6
@@ -509,6 +510,30 @@ def measure_core(table, start):
             "skew_ns": (lead if abs(lead) >= abs(trail) else trail) * 1e9}
 
 
+# runt: commands swept across the dead time, one a window
+
+def measure_runt(table, start, pitch, count):
+    t = table["time"]
+    vddh = table["vddh"]
+    if t[-1] < start + count * pitch:
+        raise MeasureError(f"the run ends at {t[-1] * 1e9:g} ns, before the last of {count} windows")
+    gaps = hand_over_gaps(t, vddh - table["gp"], table["gn"])
+    if not gaps:
+        raise MeasureError("the leg never hands over between its pull-up and pull-down")
+    ups = intervals_above(t, vddh - table["gp"], CONDUCT_V)
+    pulses = held = 0
+    for index in range(count):
+        begin = start + index * pitch
+        end = begin + pitch
+        if any(begin <= up_start < end for up_start, _ in ups):
+            pulses += 1
+        # at rest by the window's end: pull-up off, pull-down on
+        last = np.searchsorted(t, end, side="right") - 1
+        if vddh[last] - table["gp"][last] > CONDUCT_V or table["gn"][last] < vddh[last] - CONDUCT_V:
+            held += 1
+    return {"runt_dead_ns": min(gaps) * 1e9, "runt_pulses": pulses, "runt_held": held}
+
+
 # command line
 
 def table_path(name, default):
@@ -521,7 +546,7 @@ def table_path(name, default):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Figures of the Amrix burst, wake, refresh and core benches from a wrdata table. A relative"
+        description="Figures of the Amrix burst, wake, refresh, core and runt benches from a wrdata table. A relative"
                     " --file is read from $SIGNOFF_DIR when that is set.")
     modes = parser.add_subparsers(dest="mode", required=True)
     burst = modes.add_parser("burst")
@@ -535,13 +560,20 @@ def main(argv=None):
     core = modes.add_parser("core")
     core.add_argument("--start", type=float, required=True, help="time after the preset, s")
     core.add_argument("--file")
+    runt = modes.add_parser("runt")
+    runt.add_argument("--start", type=float, required=True, help="start of the first window, s")
+    runt.add_argument("--pitch", type=float, required=True, help="window length, s")
+    runt.add_argument("--count", type=int, required=True, help="number of windows")
+    runt.add_argument("--file")
     arguments = parser.parse_args(argv)
 
     try:
-        columns = CORE_COLUMNS if arguments.mode == "core" else COLUMNS
+        columns = {"core": CORE_COLUMNS, "runt": RUNT_COLUMNS}.get(arguments.mode, COLUMNS)
         table = read_table(table_path(arguments.file, f"{arguments.mode}.dat"), columns)
         if arguments.mode == "core":
             figures = measure_core(table, arguments.start)
+        elif arguments.mode == "runt":
+            figures = measure_runt(table, arguments.start, arguments.pitch, arguments.count)
         elif arguments.mode == "burst":
             figures = measure_burst(table, arguments.start, arguments.period)
         elif arguments.mode == "wake":

@@ -37,12 +37,35 @@ xtain2 dnoff tab VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.6
 * twice the nmos
 xtaip2 dnoff tab VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* upb = nand(cmd, pull-down off)
+* upb = not(cmd and pull-down off, or upb already low and the pull-up timer not yet reset)
+* A command that ends as the pull-down timer trips would leave a runt on UPB, which the pull-up
+* shifter can take as a reset without the set that follows. Once UPB is low it stays low until
+* the pull-up timer has been reset, so every pull-up request is whole.
 * series nmos doubled for equal edges into a shifter input
-xuppa UPB cmdi VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xuppb UPB dnoff VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xupna UPB cmdi upm VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xupnb upm dnoff VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* hold branch, only needs to outlast the request
+xuphn1 UPB upbn uph VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xuphn2 uph upoffd VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* twice the single pmos of a nand, as two are in series on the rising edge
+xuppa upq cmdi VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xuppb upq dnoff VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xuphp1 UPB upbn upq VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xuphp2 UPB upoffd upq VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The hold ends some 1.5 ns after the pull-up timer's reset, so a held request lasts at least the
+* 2 ns that the shifter is verified for. Only the release is slow, and it is long past in a whole
+* command, so the delay's spread reaches no normal edge.
+* weak, charges the delay node
+xudp1 updx upoff VDD VDD sg13_lv_pmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* resets it at once
+xudn1 updx upoff VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* load of the delay node
+xudc VSS updx VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xudn2 upoffd updx VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xudp2 upoffd updx VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* strong pmos, so the hold takes any dip that the shifter's input inverter would see
+xupin upbn UPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xupip upbn UPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pull-up off timer
 * 11 uA at tt, 80 um2 for matching. A larger gate slows NB's settling after power-down.
@@ -61,8 +84,12 @@ xtbin1 upoff tb VSS VSS sg13_lv_nmos w=1.2u l=1.2u ng=1 as=0.408p ad=0.408p ps=3
 xtbip1 upoff tb VDD VDD sg13_lv_pmos w=4.8u l=0.52u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
 * Weak keeper. It also holds tb low in power-down, when the source is off.
 xtbkeep tb upoff VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* as in the other timer
-xtbin2 upon upoff VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* twice the nmos
+* upon = nand(upb, pull-up off), so the pull-down also waits while UPB is held low
+* as in the other timer, twice for the series pair
+xtbin2 upon upoff upn VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtbin3 upn UPB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* twice the single nmos
 xtbip2 upon upoff VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* raises upon as soon as UPB falls
+xtbip3 upon UPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends amrix_nov

@@ -7,9 +7,14 @@ NOV_SIZES = {
     "dnpa": (4.0, 0.13, 1), "dnpb": (4.0, 0.13, 1), "dnna": (1.0, 0.13, 1), "dnnb": (1.0, 0.13, 1),
     "tasrc": (9.9, 5.66, 2), "tarst": (1.0, 0.13, 1), "tain1": (1.0, 1.0, 1), "taip1": (1.6, 0.52, 1),
     "takeep": (0.3, 1.0, 1), "tain2": (1.0, 0.26, 1), "taip2": (2.0, 0.26, 1),
-    "uppa": (2.0, 0.13, 1), "uppb": (2.0, 0.13, 1), "upna": (2.0, 0.13, 1), "upnb": (2.0, 0.13, 1),
+    "uppa": (4.0, 0.13, 1), "uppb": (4.0, 0.13, 1), "upna": (2.0, 0.13, 1), "upnb": (2.0, 0.13, 1),
+    "uphn1": (1.0, 0.13, 1), "uphn2": (1.0, 0.13, 1), "uphp1": (4.0, 0.13, 1), "uphp2": (4.0, 0.13, 1),
+    "upin": (0.5, 0.13, 1), "upip": (2.0, 0.13, 1),
+    "udp1": (0.3, 1.5, 1), "udn1": (1.0, 0.13, 1), "udc": (1.0, 1.0, 1), "udn2": (1.0, 0.13, 1),
+    "udp2": (2.0, 0.13, 1),
     "tbsrc": (9.2, 8.7, 2), "tbrst": (2.0, 0.13, 1), "tbin1": (1.2, 1.2, 1), "tbip1": (4.8, 0.52, 1),
-    "tbkeep": (0.3, 1.0, 1), "tbin2": (1.0, 0.26, 1), "tbip2": (2.0, 0.26, 1),
+    "tbkeep": (0.3, 1.0, 1), "tbin2": (2.0, 0.26, 1), "tbin3": (2.0, 0.13, 1), "tbip2": (2.0, 0.26, 1),
+    "tbip3": (2.0, 0.13, 1),
 }
 LS_SIZES = {
     "i1n": (1.0, 0.13, 1), "i1p": (2.0, 0.13, 1), "i2n": (1.0, 0.13, 1), "i2p": (2.0, 0.13, 1),
@@ -35,11 +40,17 @@ NOV_NETS = {
     "tasrc": ("ta", "PB", "VDD"), "tarst": ("ta", "DN", "VSS"),
     "tain1": ("tab", "ta", "VSS"), "taip1": ("tab", "ta", "VDD"), "takeep": ("ta", "tab", "VDD"),
     "tain2": ("dnoff", "tab", "VSS"), "taip2": ("dnoff", "tab", "VDD"),
-    "uppa": ("UPB", "cmdi", "VDD"), "uppb": ("UPB", "dnoff", "VDD"),
+    "uppa": ("upq", "cmdi", "VDD"), "uppb": ("upq", "dnoff", "VDD"),
     "upna": ("UPB", "cmdi", "upm"), "upnb": ("upm", "dnoff", "VSS"),
+    "uphn1": ("UPB", "upbn", "uph"), "uphn2": ("uph", "upoffd", "VSS"),
+    "uphp1": ("UPB", "upbn", "upq"), "uphp2": ("UPB", "upoffd", "upq"),
+    "upin": ("upbn", "UPB", "VSS"), "upip": ("upbn", "UPB", "VDD"),
+    "udp1": ("updx", "upoff", "VDD"), "udn1": ("updx", "upoff", "VSS"), "udc": ("VSS", "updx", "VSS"),
+    "udn2": ("upoffd", "updx", "VSS"), "udp2": ("upoffd", "updx", "VDD"),
     "tbsrc": ("tb", "NB", "VSS"), "tbrst": ("tb", "UPB", "VDD"),
     "tbin1": ("upoff", "tb", "VSS"), "tbip1": ("upoff", "tb", "VDD"), "tbkeep": ("tb", "upoff", "VSS"),
-    "tbin2": ("upon", "upoff", "VSS"), "tbip2": ("upon", "upoff", "VDD"),
+    "tbin2": ("upon", "upoff", "upn"), "tbin3": ("upn", "UPB", "VSS"),
+    "tbip2": ("upon", "upoff", "VDD"), "tbip3": ("upon", "UPB", "VDD"),
 }
 LS_NETS = {
     "i1n": ("inb", "IN", "VSS"), "i1p": ("inb", "IN", "VDD"),
@@ -65,10 +76,10 @@ LS_KINDS = {"i1n": "nmos", "i2n": "nmos", "i1p": "pmos", "i2p": "pmos",
 LS_GATE_SIDES = {key: "left" for key in LS_SIZES} | {"ks": "right", "kr": "right", "hs": "centre", "hr": "centre"}
 NOV_GATE_SIDES = {"tarst": "left", "tain1": "left", "taip1": "left", "takeep": "left", "tbrst": "left",
                   "tbin1": "left", "tbip1": "left", "tbkeep": "left"}
-NOV_BOTTOM = [["bin1", "bin2", "dnna", "dnnb", "tarst", "tain1", "tain2", "upna", "upnb", "tbsrc", "tbkeep", "tbin1",
-               "tbin2"]]
-NOV_TOP = [["bip1", "bip2", "dnpa", "dnpb", "tasrc", "taip1", "takeep", "taip2", "uppa", "uppb", "tbrst", "tbip1",
-            "tbip2"]]
+NOV_BOTTOM = [["bin1", "bin2", "dnna", "dnnb", "tarst", "tain1", "tain2", "upna", "upnb", "uphn1", "uphn2", "upin",
+               "udn1", "udc", "udn2", "tbsrc", "tbkeep", "tbin1", "tbin2", "tbin3"]]
+NOV_TOP = [["bip1", "bip2", "dnpa", "dnpb", "tasrc", "taip1", "takeep", "taip2", "uppa", "uppb", "uphp1", "uphp2",
+            "upip", "udp1", "udp2", "tbrst", "tbip1", "tbip2", "tbip3"]]
 
 RAILS = ("VSS", "VDD", "VDDH")
 
@@ -524,8 +535,8 @@ def non_overlap(layout, name):
     bottom_height = max(device.height for key, device in devices.items() if kinds[key] == "nmos")
     top_height = max(device.height for key, device in devices.items() if kinds[key] == "pmos")
     # each timer ramp at an edge of the channel, a free track away from anything else
-    order = ["tb", None, "NB", "upoff", "CMD", "cmdb", "cmdi", "dnm", "upm", "dnoff", "upon", "tab", "DN", "UPB", "PB",
-             None, "ta"]
+    order = ["tb", None, "NB", "upoff", "CMD", "cmdb", "cmdi", "dnm", "upm", "uph", "upq", "upbn", "updx", "upoffd",
+             "upn", "dnoff", "upon", "tab", "DN", "UPB", "PB", None, "ta"]
     first_track = base + bottom_height + 840
     tracks = {net: first_track + index * TRACK_PITCH for index, net in enumerate(order) if net}
     top_base = tracks[order[-1]] + 1100

@@ -7,7 +7,7 @@ set -u
 cd "$(dirname "$0")/../.."
 config="${CONFIG:-signoff/amrix.toml}"
 out="${OUT:-runs/blocks.txt}"
-benches="${BENCHES:-input nov ls bias drv leg seq}"
+benches="${BENCHES:-input nov ls bias drv leg seq runt}"
 corners="${CORNERS:-tt slow fast slow_cold}"
 cores="${CORES:-3}"
 runs="tmp/$(basename "$out" .txt)"
