@@ -513,14 +513,16 @@ def measure_core(table, start):
 # runt: commands swept across the dead time, one a window
 
 def measure_runt(table, start, pitch, count):
-    t = table["time"]
-    vddh = table["vddh"]
-    if t[-1] < start + count * pitch:
-        raise MeasureError(f"the run ends at {t[-1] * 1e9:g} ns, before the last of {count} windows")
-    gaps = hand_over_gaps(t, vddh - table["gp"], table["gn"])
+    time = table["time"]
+    if time[-1] < start + count * pitch:
+        raise MeasureError(f"the run ends at {time[-1] * 1e9:g} ns, before the last of {count} windows")
+    # the preset before the first window is not judged
+    inside = (time >= start) & (time <= start + count * pitch)
+    t, vddh, gp, gn = time[inside], table["vddh"][inside], table["gp"][inside], table["gn"][inside]
+    gaps = hand_over_gaps(t, vddh - gp, gn)
     if not gaps:
         raise MeasureError("the leg never hands over between its pull-up and pull-down")
-    ups = intervals_above(t, vddh - table["gp"], CONDUCT_V)
+    ups = intervals_above(t, vddh - gp, CONDUCT_V)
     pulses = held = 0
     for index in range(count):
         begin = start + index * pitch
@@ -529,7 +531,7 @@ def measure_runt(table, start, pitch, count):
             pulses += 1
         # at rest by the window's end: pull-up off, pull-down on
         last = np.searchsorted(t, end, side="right") - 1
-        if vddh[last] - table["gp"][last] > CONDUCT_V or table["gn"][last] < vddh[last] - CONDUCT_V:
+        if vddh[last] - gp[last] > CONDUCT_V or gn[last] < vddh[last] - CONDUCT_V:
             held += 1
     return {"runt_dead_ns": min(gaps) * 1e9, "runt_pulses": pulses, "runt_held": held}
 

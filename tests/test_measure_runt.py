@@ -109,3 +109,11 @@ def test_garbled_table_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     result, _ = run("runt", "--start", START, "--pitch", PITCH, "--count", COUNT, "--file", tmp_path / "none.dat")
     assert result.returncode == 2
+
+
+def test_preset_before_the_first_window_is_not_judged(tmp_path):
+    # both switches on together at 5 ns, before the first window
+    up1, down1 = pulse(55, 4, 2.0, 3.0)
+    up = [(5 * NS, 0.0), (6 * NS, VDDH)] + up1
+    figures = runt(write_table(tmp_path / "runt.dat", up, down1))
+    assert figures["runt_dead_ns"] == pytest.approx(2.0, abs=3e-3)
