@@ -530,8 +530,8 @@ def measure_runt(table, start, pitch, count):
         if any(begin <= up_start < end for up_start, _ in ups):
             pulses += 1
         # at rest by the window's end: pull-up off, pull-down on
-        last = np.searchsorted(t, end, side="right") - 1
-        if vddh[last] - gp[last] > CONDUCT_V or gn[last] < vddh[last] - CONDUCT_V:
+        up, down, supply = (np.interp(end, time, table[name]) for name in ("gp", "gn", "vddh"))
+        if supply - up > CONDUCT_V or down < supply - CONDUCT_V:
             held += 1
     return {"runt_dead_ns": min(gaps) * 1e9, "runt_pulses": pulses, "runt_held": held}
 
