@@ -100,13 +100,14 @@ cgpn gpn 0 2p
 cgnp gnp 0 0.5p
 cgnn gnn 0 0.5p
 
-* Without a shunt the operating point fails once the four pre-drivers are loaded, as in the core's
-* own sign-off; 1 Tohm on every node lets gmin stepping find it.
-.option rshunt=1e12
+* The core's own sign-off tolerances. Without a shunt the operating point fails once the four
+* pre-drivers are loaded, and at the shared tolerances a step across a timer trip stopped the run at
+* slow_cold.
+.option reltol=1e-4 chgtol=1e-15 rshunt=1e12
 
 .control
 save v(cmdp) v(gpp) v(gnp) v(vddh)
-tran 1n 4110n
+tran 1n 4120n
 set wr_singlescale
 set wr_vecnames
 let cmd = v(cmdp)
