@@ -100,12 +100,10 @@ cgpn gpn 0 2p
 cgnp gnp 0 0.5p
 cgnn gnn 0 0.5p
 
-* The core's own sign-off tolerances. Without a shunt the operating point fails once the four
-* pre-drivers are loaded, and at the shared tolerances a step across a timer trip stopped the run at
-* slow_cold.
-.option reltol=1e-4 chgtol=1e-15 rshunt=1e12
-
 .control
+* The core's own sign-off tolerances. At the shared ones a step across a timer trip stopped the run
+* at slow_cold, and without a shunt the operating point fails once the four pre-drivers are loaded.
+option reltol=1e-4 chgtol=1e-15 rshunt=1e12
 save v(cmdp) v(gpp) v(gnp) v(vddh)
 tran 1n 4120n
 set wr_singlescale
