@@ -34,10 +34,14 @@ built is also listed in ``signoff/pending``.
        step.
      - serious
      - Shifter gates clamped from below near VB. The non-overlap cell swallows
-       commands shorter than the dead time. The sequencer re-applies the preset
-       after every burst.
+       commands shorter than the dead time, and holds a pull-up request that
+       a command a little longer leaves for at least 1.8 ns (fast) to 3.2 ns
+       (slow_cold), with the pull-down waiting for it. The sequencer re-applies
+       the preset after every burst.
      - burst bench, glitches of 2, 5 and 12 ns on each input (pulses, dead_ns);
        shifter block bench with opposite edges 2 to 40 ns apart in both senses;
+       runt block bench of the extracted core, commands of 2.6 to 4.6 ns in
+       50 ps steps (runt_dead_ns, runt_held) at every corner and crossed corner;
        sequencer block bench (refresh).
    * - DR3
      - The HD2 budget was worked as a width spread, but the row takes mean plus

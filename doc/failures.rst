@@ -43,6 +43,33 @@ Timer current in idle
    narrowed at the same area and its MIM capacitor shrunk, giving 3.3 uA per
    cell at tt.
 
+Shoot-through after a command a little longer than the dead time
+   In the CI run of commit 3688084, slow_cold mismatch sample 3 had leg P's
+   pull-up and pull-down on together for 1.2 ns after the 5 ns glitch of the
+   bad-input phase, and three more slow_cold samples left only 1.0 to 1.4 ns.
+   Commands swept across the dead time on the core alone (slow_cold,
+   schematic) showed the cause. A command that ends just as the pull-down-off
+   timer trips leaves a runt of 0.1 to 1 ns on UPB. The pull-up shifter takes
+   its falling edge as a reset, but the set kick that follows starts from a
+   gate that the clamp has not yet brought back up to VB, so the latch stays
+   reset and the pull-up stays on. The pull-down timer started from UPB and
+   did not wait either. In that sweep the pull-up stayed on with the
+   pull-down for the rest of each 50 ns window, from a 4.0 ns command on, and
+   every longer command of the sweep left it so. UPB now comes from a latch in
+   the non-overlap cell. Once low, it stays low until the pull-up-off timer
+   has been reset and a delay of about 2 ns more has passed, so a held
+   request lasts at least 3.2 ns at slow_cold and 1.8 ns at fast, where the
+   shifter is verified from 2 ns. The pull-down waits while UPB is held,
+   because the pull-up-on signal is now nand(UPB, pull-up timed out). The
+   release delay acts only when a command ends early, so it reaches no normal
+   edge, and the dead times grew by 0.06 to 0.09 ns from the added load. The
+   runt testbench (benches/blocks/runt.sp) keeps the sweep, 2.6 to 4.6 ns in
+   50 ps steps, as two rows of each block's crossed-corner budget. With the
+   latch, the slow_cold burst runs of samples 3 and 6 leave 3.05 and 3.09 ns
+   between leg P's switches, and the nominal run and samples 1 to 8 at least
+   3.05 ns, with 16 correct pulses each (``signoff sim signoff/amrix.toml burst
+   --corner slow_cold --samples 8`` on commit c9f9430).
+
 Level shifter and bias
 ----------------------
 
@@ -250,22 +277,3 @@ Bias lines carry one leg's timer kick to the other
    shorter at tt, so the first pulse of a burst is about that much longer. The standard burst
    includes it in its figures; a Gaussian burst is judged with the model.
 
-Open failures
--------------
-
-Shoot-through after a glitch a little longer than the dead time
-   In the CI run of commit 3688084, slow_cold mismatch sample 3 turned leg P's
-   pull-up on 3.2 ns after the 5 ns glitch of the bad-input phase had ended,
-   kept it on for 2 ns, and turned the pull-down back on 0.8 ns after the
-   pull-up had come on: both switches were on together for 1.2 ns, and OUTP
-   rose to 2.7 V. Samples 6, 16 and 24 at slow_cold left only 1.0 to 1.4 ns
-   after a 5 ns glitch, on either leg; every other run left at least 2.39 ns.
-   The pull-down's timer starts when UPB rises and does not wait for the
-   pull-up to be off. The likely cause is a command a little longer than the
-   dead time, which leaves a runt of well under a nanosecond on UPB that the
-   pull-up shifter's latch takes late; the shifter is verified for pulses of
-   2 ns and more. UPB was not saved in that run, so the runt is inferred, not
-   seen. No fix has been tried yet. Two are in view: a least width for UPB's
-   low pulse in the non-overlap cell, or a pull-down timer that starts from
-   the pull-up shifter's output rather than from UPB. The row is listed as
-   unmet in ``signoff/pending``.

@@ -88,8 +88,8 @@ orientation, so every route of leg N is the route of leg P moved by two shifter
 pitches. Each MIM capacitor of the core is a count of one 2.22 um unit (7.75 fF):
 six units for a shifter's set capacitor, seven for its reset capacitor and one
 for the pull-up off timer. VB, SETHU and SETHD run along the shifter row, and every
-port is labelled on metal in the top cell. The core measures 269.75 um by 50.91 um
-(13,733 um2, the area that signoff reports).
+port is labelled on metal in the top cell. The core measures 269.75 um by 53.67 um
+(14,478 um2, the area that signoff reports).
 
 Inside each cell the devices stand in two rows about a channel of third-metal
 tracks. The timer ramps and the shifter gate nodes are kept short and away from
@@ -100,14 +100,13 @@ to each of them.
 `signoff/amrix_core.toml` judges the core alone: DRC, LVS, extraction, the layout
 fault, and one row, the delay of leg N minus that of leg P from each command to
 its shifter output (benches/core.sp), over 30 mismatch samples at each corner.
-The figures below are from `signoff run signoff/amrix_core.toml -j 4` on commit
-57093dc, whose verdict was SIGNOFF PASS (DRC, LVS, extraction, the layout fault
-and the row). It ran after the CI run, with the core's tight tolerances restored,
-while other simulations shared the machine.
+The figures below are from `signoff run signoff/amrix_core.toml` on commit
+c9f9430, whose verdict was SIGNOFF PASS (DRC, LVS, extraction, the layout fault
+and the row), while other simulations shared the machine.
 
 | Row | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| Leg skew, mean - 3 sigma to mean + 3 sigma, ns | within 0.29 | -0.146 to 0.132 | -0.156 to 0.182 | -0.149 to 0.123 | -0.146 to 0.167 |
+| Leg skew, mean - 3 sigma to mean + 3 sigma, ns | within 0.29 | -0.156 to 0.149 | -0.174 to 0.198 | -0.160 to 0.134 | -0.163 to 0.185 |
 
 The nominal delays of the same bench show what the wiring costs (`signoff sim
 signoff/amrix_core.toml core --corner CORNER --samples 0`, with and without
@@ -132,7 +131,10 @@ the other).
 Every bench of `signoff/amrix.toml` simulates the extracted core. The block
 testbenches of the non-overlap cell and the shifter, and the non-overlap load of
 the input stage's, simulate the schematics, and the bias testbench loads the bias
-with the extracted core. The standard burst at tt (`signoff sim signoff/amrix.toml
+with the extracted core. The runt testbench (benches/blocks/runt.sp) runs the
+extracted core with leg P's commands swept from 2.6 to 4.6 ns in 50 ps steps,
+across the dead time at every corner, and prints the least gap between the leg's
+switches and the number of commands after which the leg is not back at rest. The standard burst at tt (`signoff sim signoff/amrix.toml
 burst --corner tt --samples 0` on the circuit of commit abba339, the extracted
 columns with ngspice's `rusage` added to the testbench) gave:
 
