@@ -143,8 +143,9 @@ built is also listed in ``signoff/pending``.
        vntol=1e-6 chgtol=5e-15 xtrtol=7``. xtrtol=7 gives back ngspice's usual
        truncation factor, which it drops to 1 when XSPICE devices are present,
        and halves the time points; the longer steps it allows are held under
-       0.2 ns at the timer trips by a step comb in the burst testbench. CI time
-       and CPU time are measured and recorded.
+       0.2 ns at the timer trips and at the bias block's delayed power-down by
+       a step limiter in the burst testbench. CI time and CPU time are
+       measured and recorded.
      - ``make accuracy`` (runs/accuracy.txt, eight samples at tt and fast
        against a fine run: the width difference meets the 20 ps rule, each
        leg's edge times do not); no burst, wake, refresh or power run stopped
