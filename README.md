@@ -213,7 +213,7 @@ not part of CI.
 |---|---|
 | cells | One SPICE subcircuit a block. amrix_core and amrix are the levels above the leaf cells. amrix_seqwrap holds the sequencer's co-simulation, clock gate and output buffers. |
 | rtl | The wake-up sequencer in SystemVerilog. |
-| benches | The testbenches of the whole macro (burst, wake, power, refresh) and the core, the measurement code, the accuracy check and the generator of the burst's step comb. |
+| benches | The testbenches of the whole macro (burst, wake, power, refresh) and the core, the measurement code, the accuracy check and the generator of the burst's step limiter. |
 | benches/blocks | Block testbenches, run at each corner by `make blocks`. |
 | signoff | The sign-off configuration, the copy of the locked limits and the open items. |
 | layout | The KLayout script that draws amrix_core from the kit's PCells, and the one that plots it. |
@@ -268,26 +268,63 @@ rule for the spread over samples, so the chosen set stays.
 
 On eight mismatch samples at fast, the chosen set without more stopped three
 runs with 'timestep too small' at timer trips, because xtrtol=7 lets the step
-grow across them (doc/failures.rst, CI over two hours, and the stops back). The
-burst testbench therefore holds a step comb, breakpoints every 0.2 ns from 2.4
-to 5.6 ns after each command and power-down edge, written by
-benches/step_comb.py; a test checks that the comb follows the testbench's
-sources. With it the eight fast samples ran through at about 19,300 time points
-each. xtrtol=3 without the comb took 22,300 points on the first four fast
-samples, which did not stop, and was dropped as the dearer cure.
+grow across them (Design failures, CI over two hours, and the stops back). The
+burst testbench therefore holds a step limiter, written by
+benches/step_limiter.py from the testbench's command and power-down sources; a
+test checks that it follows them. Two 1 pF capacitors are driven by a 150 MHz
+sine and cosine under Gaussian windows (sigma 0.45 ns) centred 4 ns after every
+edge, and the truncation error of their charge keeps the step under 0.2 ns from
+about 2.3 to 6 ns after each edge while leaving it free elsewhere. A second pair
+on a 400 MHz carrier does the same from 20 to 90 ns after PD rises, where the
+bias block's delayed power-down trips (Design failures, Runs that stopped at
+the delayed power-down). The limiter replaced a step comb, breakpoints every
+0.2 ns over the same command windows, after each of which ngspice restarted at
+first order with a short step.
 
-The comb costs accuracy on the edge times. Against the fine run on the same
-testbench, eight tt samples gave width differences within 17 ps, inside the 20
-ps rule, but each leg's leading edge 21 to 42 ps late, most likely because
-after every breakpoint ngspice restarts with a first-order step (without the
-comb the leads were 1 to 22 ps late). Both legs move alike, so
-leg N's lead minus leg P's differs from the fine run by at most 18 ps. Rise and
-fall times agree within 0.7 %. At fast the width differences agree within 17.4
-ps, each leg's leading edge within 24 ps and its trailing edge within 7 ps, and
-rise and fall times within 0.82 %. None of the 32 runs stopped. The runs were
-made on the circuit and testbench of commit fcc8793, which later commits did not
-change. The rule on each leg's edge times is therefore not met; the width
-difference, which sets HD2, is.
+The candidates were run nominal at tt and fast with the options above
+(`signoff sim` of a scratch configuration, the deck with ngspice's `rusage`
+added, on the circuit of commit 5fdfeff):
+
+| Testbench | Accepted points, tt / fast | Rejected, tt / fast | Newton iterations, tt / fast |
+|---|---|---|---|
+| Step comb | 18,327 / 19,398 | 4,671 / 5,362 | 83,677 / 91,375 |
+| Limiter, command windows only | 16,082 / not run | 5,401 / not run | 80,731 / not run |
+| Limiter, command windows only, clock without breakpoints | 14,336 / 15,455 | 5,325 / 6,010 | 78,193 / 83,661 |
+| Limiter with the power-down row (chosen) | 16,495 / 17,524 | 5,578 / 6,106 | 81,860 / 88,785 |
+
+CPU time follows the iterations at 3 to 5 ms each, depending on the load. With
+five of these runs at once, the comb took 275 s at tt and 300 s at fast, the
+limiter with command windows only 260 s at tt, and with the clock without
+breakpoints 257 s and 284 s. With the comb and the chosen limiter run in pairs
+at each corner, while other work loaded the machine to 8 to 16 runs, the comb
+took 351 s and 408 s and the limiter 386 s and 418 s. The limiter saves 2 to 3
+% of the iterations, which is within what the load moves, and not the 35 % that
+would bring CI near its budget.
+
+A run of the limiter testbench takes about as many Newton iterations as one of
+the comb, because the points that the comb added were cheap: each took one or
+two iterations, while every point tried elsewhere takes about four, and a
+quarter of them are rejected. A clock without breakpoints,
+vdd/2*(1+tanh(12.5*sin(2*pi*(time-5.5 ns)/35.714 ns))), which has 1 ns edges
+from 10 to 90 % at the same phase and frequency, removed another 1,750 accepted
+points at tt but only 3 % of the iterations, and tt sample 1 then stopped at
+3.255 us, at a clock edge in power-down, so the pulse source stays. A vntol of
+1e-5, or reltol 1e-3 with xtrtol 3.5, changed the iterations by under 3 %.
+
+Against the fine run on the same samples (runs/accuracy.txt, written by
+benches/accuracy.py on commit aebdd70 from runs of that testbench, with the
+fine runs of the comb testbench, whose circuit is the same because the comb and
+the limiter each drive only their own load), eight tt samples gave width
+differences within 16.5 ps and trailing edges within 8.6 ps, but each leg's
+leading edge 21 to 37 ps late. At fast the width differences agree within 15.4
+ps, the leading edges within 21.1 ps and the trailing edges within 7.1 ps. Rise
+and fall times agree within 0.81 % at both corners. With the comb the leads had
+been 21 to 42 ps late at tt and up to 24 ps at fast, so the late leads do not
+come from the comb's first-order restarts, as was first thought; the limiter has
+none and moved them by a few picoseconds. The rule on each leg's edge times is
+still not met; the width difference, which sets HD2, is. None of the 16 runs
+stopped, nor did slow_cold samples 1 to 8 or the nominal runs at the four
+corners.
 
 CI (`.ci/run` with an empty HOME, in a clean clone of commit 3688084, on this
 8-core machine with nothing else running) took 85 min 17 s of wall time and 664
