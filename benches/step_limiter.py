@@ -48,13 +48,19 @@ def logical_lines(text):
     return lines
 
 
-def number_ns(token, params):
+def resolved(token, params):
+    """The token, or the value of the deck parameter that it names in braces."""
     token = token.strip()
     match = re.fullmatch(r"\{(\w+)\}", token)
     if match:
         if match.group(1) not in params:
             raise LimiterError(f"parameter {match.group(1)} has no value in the deck")
         token = params[match.group(1)]
+    return token
+
+
+def number_ns(token, params):
+    token = resolved(token, params)
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([nup]?)", token.lower())
     if not match:
         raise LimiterError(f"'{token}' is not a time")
@@ -62,12 +68,7 @@ def number_ns(token, params):
 
 
 def level(token, params):
-    token = token.strip()
-    match = re.fullmatch(r"\{(\w+)\}", token)
-    if match:
-        if match.group(1) not in params:
-            raise LimiterError(f"parameter {match.group(1)} has no value in the deck")
-        token = params[match.group(1)]
+    token = resolved(token, params)
     try:
         return float(token)
     except ValueError:

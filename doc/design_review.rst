@@ -40,9 +40,12 @@ built is also listed in ``signoff/pending``.
        the preset after every burst.
      - burst bench, glitches of 2, 5 and 12 ns on each input (pulses, dead_ns);
        shifter block bench with opposite edges 2 to 40 ns apart in both senses;
-       runt block bench of the extracted core, commands of 2.6 to 4.6 ns in
-       50 ps steps (runt_dead_ns, runt_held) at every corner and crossed corner;
-       sequencer block bench (refresh).
+       runt block bench of the extracted core, commands of 3 to 7 ns in 50 ps
+       steps (runt_dead_ns, runt_held) at every corner and crossed corner;
+       sequencer block bench (refresh). Open on the drawn core at slow_cold,
+       where a 3.05 ns command leaves the pull-down shifter reset (Design
+       failures, Shifter latches left set by short commands on the drawn core
+       at slow_cold).
    * - DR3
      - The HD2 budget was worked as a width spread, but the row takes mean plus
        three sigma of HD2 in dB, whose magnitude is Rayleigh distributed.

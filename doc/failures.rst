@@ -63,7 +63,7 @@ Shoot-through after a command a little longer than the dead time
    because the pull-up-on signal is now nand(UPB, pull-up timed out). The
    release delay acts only when a command ends early, so it reaches no normal
    edge, and the dead times grew by 0.06 to 0.09 ns from the added load. The
-   runt testbench (benches/blocks/runt.sp) keeps the sweep, 2.6 to 4.6 ns in
+   runt testbench (benches/blocks/runt.sp) keeps the sweep, 3 to 7 ns in
    50 ps steps, as two rows of each block's crossed-corner budget. With the
    latch, the slow_cold burst runs of samples 3 and 6 leave 3.05 and 3.09 ns
    between leg P's switches, and the nominal run and samples 1 to 8 at least
@@ -241,19 +241,43 @@ CI over two hours, and the stops back
    is, and xtrtol=7 gives it back, which halves the time points. The longer
    steps brought the stops back: at fast, samples 3, 4 and 8 stopped 4.4 to
    4.7 ns after a command edge (1.84, 2.12 and 2.61 us), again at a timer
-   trip. The burst testbench now holds a step comb, a source on its own
-   resistor with breakpoints every 0.2 ns from 2.4 to 5.6 ns after each edge of
-   its command and power-down sources, written by benches/step_comb.py. After
-   each breakpoint ngspice starts again with a short step, so no step in those
-   windows exceeds 0.2 ns. With the comb all eight fast samples ran through,
-   at about 19,300 time points each, and none of the 124 burst runs of the CI
-   run of commit 3688084 stopped. The tt run without the comb took 15,685,
-   and that of commit 66e3eef, without xtrtol, 29,981. This is not yet clean:
-   after each breakpoint ngspice restarts with a first-order step, most likely
-   the reason why each leg's leading edge came out 21 to 42 ps later than in
-   the fine run at tt and up to 24 ps at fast, beyond the 20 ps rule of ``make
-   accuracy``, while the width difference stayed within 17.4 ps
-   (runs/accuracy.txt). That miss is open.
+   trip. A step comb first held the step under 0.2 ns from 2.4 to 5.6 ns
+   after each edge of the command and power-down sources, as breakpoints of a
+   source on its own resistor. With it all eight fast samples ran through, at
+   about 19,300 time points each, and none of the 124 burst runs of the CI run
+   of commit 3688084 stopped. Each breakpoint made ngspice restart with a short
+   first-order step. The comb was then replaced by a step limiter with no
+   breakpoints (benches/step_limiter.py): two 1 pF capacitors, each driven by
+   a behavioural source, a 150 MHz sine or cosine under Gaussian windows
+   centred 4 ns after every command and power-down edge, whose own truncation
+   error keeps the step under 0.2 ns from about 2.3 to 6 ns after each edge.
+   It costs as much as the comb (16,495 accepted points and 81,860 iterations
+   at tt against 18,327 and 83,677). Each leg's leading edge still came out up
+   to 37 ps later than in the fine run at tt and 21 ps at fast, against 42 and
+   24 ps with the comb, so the comb's restarts were not the cause of that
+   error, which is open. The width difference stays within 16.5 ps
+   (runs/accuracy.txt, made on the circuit of commit 5fdfeff).
+
+Runs that stopped at the delayed power-down
+   With limiter windows after the command edges only, fast sample 5 stopped at
+   3.1116 us and tt sample 8 at 3.1161 us, 32 and 37 ns after PD rose, with
+   every output settled. A rerun of fast sample 5 that saved every node showed
+   the bias cell's delayed power-down tripping there: its ramp node went from
+   0.728 to 0.709 V and pdd from 0.21 to 0.36 V, after which the positive
+   feedback of xdf switches it at once. The step had grown to 1 ns across the
+   slow ramp, a Newton failure cut it to 0.125 ns, and a few steps later the
+   model ran to NaN. The comb had no window there either and had passed by
+   chance. The trip falls 30 to 38 ns after PD rises at fast, 37 to 46 ns at
+   tt and 54 to 64 ns at slow_cold, so the limiter adds windows every 0.9 ns
+   from 20 to 90 ns after each rise of PD, on a 400 MHz carrier. None of 27
+   runs (tt and fast samples 1 to 8, slow_cold nominal and samples 1 to 8, tt,
+   fast and slow nominal, on the circuit of commit 5fdfeff) then stopped.
+
+A clock without breakpoints stopped at a clock edge
+   A clock source with tanh edges and no breakpoints cut the accepted points
+   at tt from 16,082 to 14,336 but the iterations only from 80,731 to 78,193,
+   and tt sample 1 stopped at 3.2551 us, 0.36 ns before a rising edge, with PD
+   high. The cause was not traced, and the pulse clock stays.
 
 Equal time rows in the burst record
    At fast, one accuracy run failed in the measurement, not the simulation:
@@ -277,3 +301,27 @@ Bias lines carry one leg's timer kick to the other
    shorter at tt, so the first pulse of a burst is about that much longer. The standard burst
    includes it in its figures; a Gaussian burst is judged with the model.
 
+
+Open failures
+-------------
+
+Shifter latches left set by short commands on the drawn core at slow_cold
+   The runt testbench on the extracted core at slow_cold (``make crossed``,
+   row runt_held, on commit 05b3268) shows that the shifters of the drawn core
+   need longer pulses than their schematic. A 3.0 ns command turned leg P's
+   pull-down off for 5 ns and back on, but a 3.05 ns command left it off, and
+   every shorter-than-dead-time command after it kept it off, because each
+   set kick again started from a gate that the clamp had not yet brought back
+   to VB. Near the dead time (a 5.4 ns command), a pull-up request held for
+   the latch's least time left the pull-up on as well, so 80 of the 81
+   windows ended with the leg not at rest. No two switches were on together.
+   At tt the same sweep ended every window at rest with at least 3.0 ns
+   between the switches. The clamp can raise a gate only to its own gate
+   voltage less a high-voltage threshold, about 0.3 V at slow_cold with VDD at
+   1.08 V, short of VB, and the extracted wiring divides the kick further. The
+   standard burst and its 2, 5 and 12 ns glitches pass at slow_cold, because a
+   long command restores the latches and the sequencer presets them after the
+   burst, but a 3 ns glitch, DR2's failing case, does not pass on the drawn
+   core at slow_cold. Not yet fixed. A least width for DN's low pulse in the
+   non-overlap cell, as UPB now has, and a longer least width for both, or a
+   clamp that reaches VB, are the candidates.

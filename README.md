@@ -132,7 +132,7 @@ Every bench of `signoff/amrix.toml` simulates the extracted core. The block
 testbenches of the non-overlap cell and the shifter, and the non-overlap load of
 the input stage's, simulate the schematics, and the bias testbench loads the bias
 with the extracted core. The runt testbench (benches/blocks/runt.sp) runs the
-extracted core with leg P's commands swept from 2.6 to 4.6 ns in 50 ps steps,
+extracted core with leg P's commands swept from 3 to 7 ns in 50 ps steps,
 across the dead time at every corner, and prints the least gap between the leg's
 switches and the number of commands after which the leg is not back at rest. The standard burst at tt (`signoff sim signoff/amrix.toml
 burst --corner tt --samples 0` on the circuit of commit abba339, the extracted
