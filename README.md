@@ -186,7 +186,10 @@ failed is in `signoff/pending`, the list of open items, which CI prints.
 in `runs/blocks.txt`; `make crossed` runs them once at each crossing of process,
 supplies, temperature and passives that the locked corners leave out
 (benches/blocks/crossed.toml) and records the figures and each block's budget
-rows in `runs/crossed.txt`. `make mismatch` runs the block testbenches that
+rows in `runs/crossed.txt`. For the present circuit both records are partial: `make
+blocks` ran tt and slow, and `make crossed` slow_cold, fast_hot and slow_bcs,
+before the runs were stopped to leave the machine to CI; each ends where it was
+stopped. `make mismatch` runs the block testbenches that
 compare the two legs' copies of a block on one bias (input, nov, ls, drv, leg)
 with 30 fixed-seed mismatch samples at every corner, and records the mean and
 sigma of each leg-to-leg skew in `runs/mismatch.txt` (CORNER=tt runs one
