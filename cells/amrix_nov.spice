@@ -52,9 +52,9 @@ xuppa upq cmdi VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u
 xuppb upq dnoff VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xuphp1 UPB upbn upq VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xuphp2 UPB upoffd upq VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* The hold ends some 1.5 ns after the pull-up timer's reset, so a held request lasts at least the
-* 2 ns that the shifter is verified for. Only the release is slow, and it is long past in a whole
-* command, so the delay's spread reaches no normal edge.
+* The hold ends 1.4 to 2.3 ns after the pull-up timer's reset, so a held request lasts 1.8 ns at
+* fast to 3.2 ns at slow_cold on the schematic. Only the release is slow, and it is long past in a
+* whole command, so the delay's spread reaches no normal edge.
 * weak, charges the delay node
 xudp1 updx upoff VDD VDD sg13_lv_pmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * resets it at once

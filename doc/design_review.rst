@@ -147,9 +147,10 @@ built is also listed in ``signoff/pending``.
        "pref" was only the first node named. The charge tolerance that keeps
        the step short there is part of the option string, given whole in
        ``signoff/amrix.toml``: ``method=gear reltol=5e-4 abstol=1e-12
-       vntol=1e-6 chgtol=5e-15 xtrtol=7``. xtrtol=7 gives back ngspice's usual
-       truncation factor, which it drops to 1 when XSPICE devices are present,
-       and halves the time points; the longer steps it allows are held under
+       vntol=1e-6 chgtol=5e-15 xtrtol=10``. xtrtol gives back at least
+       ngspice's usual truncation factor, which it drops to 1 when XSPICE
+       devices are present, and more than halves the time points; the longer
+       steps it allows are held under
        0.2 ns at the timer trips and at the bias block's delayed power-down by
        a step limiter in the burst testbench. CI time and CPU time are
        measured and recorded.

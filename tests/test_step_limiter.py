@@ -53,8 +53,8 @@ def test_known_windows(tmp_path):
     assert result.returncode == 0, result.stderr
     text = deck.read_text()
     assert window_centres(text) == [9, 14, 35, 54, 64, 114, 135]
-    assert "blimits limits 0 v=sin(2*pi*150meg*time)*limit_window(time)" in text
-    assert "blimitc limitc 0 v=cos(2*pi*150meg*time)*limit_window(time)" in text
+    assert "blimits limits 0 v=sin(2*pi*170meg*time)*limit_window(time)" in text
+    assert "blimitc limitc 0 v=cos(2*pi*170meg*time)*limit_window(time)" in text
     assert "climits limits 0 1p" in text and "climitc limitc 0 1p" in text
     assert "limitpd" not in text
     assert run("--deck", deck, "--check").returncode == 0
@@ -62,7 +62,7 @@ def test_known_windows(tmp_path):
 
 def test_rising_power_down_gets_a_row(tmp_path):
     # power-down rises at 100 ns: a window at 104 like any edge, and a row from 120 to 190.2 ns
-    # every 0.9 ns on its own 400 MHz carrier
+    # every 0.9 ns on its own 450 MHz carrier
     deck = tmp_path / "burst.sp"
     deck.write_text(SMALL.replace("pwl(0 1 5n 1 6n 0)", "pwl(0 1 5n 1 6n 0 100n 0 101n 1)"))
     result = run("--deck", deck)
@@ -71,8 +71,8 @@ def test_rising_power_down_gets_a_row(tmp_path):
     assert window_centres(text) == [9, 14, 35, 54, 64, 104, 114, 135]
     row = window_centres(text, "limitpd")
     assert row == pytest.approx([120 + 0.9 * k for k in range(79)])
-    assert "blimitpds limitpds 0 v=sin(2*pi*400meg*time)*limitpd_window(time)" in text
-    assert "blimitpdc limitpdc 0 v=cos(2*pi*400meg*time)*limitpd_window(time)" in text
+    assert "blimitpds limitpds 0 v=sin(2*pi*450meg*time)*limitpd_window(time)" in text
+    assert "blimitpdc limitpdc 0 v=cos(2*pi*450meg*time)*limitpd_window(time)" in text
 
 
 def test_committed_deck_covers_the_power_down_trip():

@@ -53,7 +53,7 @@ samples at each corner. Every row that is not met is listed, with its reason, in
 | HD2 mean + 3 sigma, dBc (hd2, hd2_stretch) | at most -40 (stretch -46) | -61.2 | -55.9 | -64.6 | -58.5 | met, stretch met |
 | SRDP mean + 3 sigma, % | at most 15 | 2.4 | 5.3 | 3.1 | 7.6 | met |
 | Width difference mean +/- 3 sigma, ns | within 1 | -0.13 to 0.15 | -0.17 to 0.20 | -0.11 to 0.13 | -0.15 to 0.17 | met |
-| Least gap between a leg's switches over 30 samples, ns | at least 0 | 2.39 | 3.20 | 3.16 | -1.20 | open |
+| Least gap between a leg's switches over 30 samples, ns | at least 0 | 2.39 | 3.20 | 3.16 | -1.20 | open in that run, since fixed (below) |
 | Wake-up to first valid pulse, ns | at most 500 | 331.9 | 334.7 | 330.5 | 332.8 | met |
 | Output excursion in power-down and wake-up, mV | at most 50 | 7e-6 | 0.0023 | 2e-5 | 2e-6 | met |
 | Enabled idle current, uA | at most 60 | 37.1 | | | | met |
@@ -65,11 +65,19 @@ samples at each corner. Every row that is not met is listed, with its reason, in
 HD2 and the width difference now meet their limits with margin at every corner,
 and HD2 its -46 dBc stretch by 9.9 dB at the worst corner (slow). Without
 mismatch the legs match below the simulation's own error. The least gap between
-a leg's switches is open: in slow_cold sample 3 leg P's pull-up and pull-down
-were on together for 1.2 ns after the 5 ns glitch of the bad-input phase, and
-three more slow_cold samples left only 1.0 to 1.4 ns after a 5 ns glitch (see
-doc/failures.rst, Shoot-through after a glitch a little longer than the dead
-time). The other 116 runs leave at least 2.39 ns. The idle and
+a leg's switches was open in that run: in slow_cold sample 3 leg P's pull-up
+and pull-down were on together for 1.2 ns after the 5 ns glitch of the
+bad-input phase, and three more slow_cold samples left only 1.0 to 1.4 ns
+after a 5 ns glitch. The other 116 runs left at least 2.39 ns. The non-overlap
+cell now holds a pull-up request that such a command leaves until the
+pull-up shifter can take it (doc/failures.rst, Shoot-through after a command a
+little longer than the dead time). On the present circuit and options the
+slow_cold burst runs, nominal and samples 1 to 8, leave at least 2.99 ns
+(sample 3 2.99 ns, sample 6 3.10 ns), and those at fast at least 3.56 ns, with
+16 correct pulses each and no stop (`signoff sim signoff/amrix.toml burst
+--corner slow_cold --samples 8`, and the same at fast). The
+figures of this table are of the circuit and options of commit 3688084; a CI run
+of the present commit was started but had not finished when this was written. The idle and
 power-down currents leave out the sequencer's own flip-flops, because d_cosim
 draws no supply current.
 
@@ -248,12 +256,13 @@ burst testbench was packed closer earlier, which shortened the run from 3.5 to
 3.28 us.
 
 The simulator options (spice.options in `signoff/amrix.toml`) are
-`method=gear reltol=5e-4 abstol=1e-12 vntol=1e-6 chgtol=5e-15 xtrtol=7`. The
+`method=gear reltol=5e-4 abstol=1e-12 vntol=1e-6 chgtol=5e-15 xtrtol=10`. The
 charge tolerance is set by the dead-time timers (doc/failures.rst, Runs that
 stopped with 'timestep too small'). ngspice lowers the truncation-error factor
 trtol from 7 to 1 when the circuit holds XSPICE devices, as the co-simulated
 sequencer is; xtrtol=7 gives the usual factor back and halves the time points
-(29,981 to 15,840 at tt on the circuit of commit 66e3eef). `runs/accuracy.txt`
+(29,981 to 15,840 at tt on the circuit of commit 66e3eef), and xtrtol=10 takes
+another 13 % of the iterations (below). `runs/accuracy.txt`
 compares these options with the fine run on eight samples at tt and fast.
 Other sets were tried on the tt burst of commit abba339, before the step comb
 below, against the fine run (lead_p, trail_p, lead_n and trail_n of 10.300,
@@ -276,17 +285,18 @@ runs with 'timestep too small' at timer trips, because xtrtol=7 lets the step
 grow across them (Design failures, CI over two hours, and the stops back). The
 burst testbench therefore holds a step limiter, written by
 benches/step_limiter.py from the testbench's command and power-down sources; a
-test checks that it follows them. Two 1 pF capacitors are driven by a 150 MHz
+test checks that it follows them. Two 1 pF capacitors are driven by a 170 MHz
 sine and cosine under Gaussian windows (sigma 0.45 ns) centred 4 ns after every
 edge, and the truncation error of their charge keeps the step under 0.2 ns from
 about 2.3 to 6 ns after each edge while leaving it free elsewhere. A second pair
-on a 400 MHz carrier does the same from 20 to 90 ns after PD rises, where the
+on a 450 MHz carrier does the same from 20 to 90 ns after PD rises, where the
 bias block's delayed power-down trips (Design failures, Runs that stopped at
 the delayed power-down). The limiter replaced a step comb, breakpoints every
 0.2 ns over the same command windows, after each of which ngspice restarted at
 first order with a short step.
 
-The candidates were run nominal at tt and fast with the options above
+The candidates were run nominal at tt and fast with the options of that time,
+xtrtol=7 and carriers of 150 and 400 MHz
 (`signoff sim` of a scratch configuration, the deck with ngspice's `rusage`
 added, on the circuit of commit 5fdfeff):
 
@@ -330,6 +340,21 @@ none and moved them by a few picoseconds. The rule on each leg's edge times is
 still not met; the width difference, which sets HD2, is. None of the 16 runs
 stopped, nor did slow_cold samples 1 to 8 or the nominal runs at the four
 corners.
+
+The non-overlap cells of commit c9f9430, which hold a pull-up request (Design
+failures, Shoot-through after a command a little longer than the dead time),
+made a burst run 14 % dearer than on the circuit of commit 5fdfeff: 85,204
+against 81,860 iterations and 290 s against 254 s at tt nominal, two runs at
+once. In a CI run of commit ea8fcde, stopped after its first 16 burst runs,
+those took 386 to 469 s each, eight at once, which put CI well over two hours.
+xtrtol=10 lets the step grow 1.13 times as far for the same error ((10/7) to
+the power 1/3). At tt nominal it took the iterations from 85,204 to 74,229 and
+the run from 356 to 312 s (four runs at once), and moved the width difference
+by 0.1 ps and each leg's lead by 12 ps. The limiter's carriers were raised by
+the same factor, from 150 to 170 MHz and from 400 to 450 MHz, so that its
+windows still hold the step under 0.2 ns. reltol 7e-4 on top cut the
+iterations by 25 %, but fast sample 7 then stopped at 660.3 ns, 0.3 ns after an
+IN1 edge and outside the windows, so that set was dropped.
 
 CI (`.ci/run` with an empty HOME, in a clean clone of commit 3688084, on this
 8-core machine with nothing else running) took 85 min 17 s of wall time and 664
