@@ -326,20 +326,16 @@ points at tt but only 3 % of the iterations, and tt sample 1 then stopped at
 3.255 us, at a clock edge in power-down, so the pulse source stays. A vntol of
 1e-5, or reltol 1e-3 with xtrtol 3.5, changed the iterations by under 3 %.
 
-Against the fine run on the same samples (runs/accuracy.txt, written by
-benches/accuracy.py on commit aebdd70 from runs of that testbench, with the
-fine runs of the comb testbench, whose circuit is the same because the comb and
-the limiter each drive only their own load), eight tt samples gave width
-differences within 16.5 ps and trailing edges within 8.6 ps, but each leg's
-leading edge 21 to 37 ps late. At fast the width differences agree within 15.4
-ps, the leading edges within 21.1 ps and the trailing edges within 7.1 ps. Rise
-and fall times agree within 0.81 % at both corners. With the comb the leads had
+Against the fine run on the same samples, at xtrtol=7 and carriers of 150 and
+400 MHz (benches/accuracy.py on commit aebdd70, with the fine runs of the comb
+testbench, whose circuit is the same because the comb and the limiter each
+drive only their own load), eight tt samples gave width differences within
+16.5 ps and trailing edges within 8.6 ps, but each leg's leading edge 21 to 37
+ps late. At fast the width differences agreed within 15.4 ps, the leading edges
+within 21.1 ps and the trailing edges within 7.1 ps. With the comb the leads had
 been 21 to 42 ps late at tt and up to 24 ps at fast, so the late leads do not
 come from the comb's first-order restarts, as was first thought; the limiter has
-none and moved them by a few picoseconds. The rule on each leg's edge times is
-still not met; the width difference, which sets HD2, is. None of the 16 runs
-stopped, nor did slow_cold samples 1 to 8 or the nominal runs at the four
-corners.
+none and moved them by a few picoseconds.
 
 The non-overlap cells of commit c9f9430, which hold a pull-up request (Design
 failures, Shoot-through after a command a little longer than the dead time),
@@ -355,6 +351,19 @@ the same factor, from 150 to 170 MHz and from 400 to 450 MHz, so that its
 windows still hold the step under 0.2 ns. reltol 7e-4 on top cut the
 iterations by 25 %, but fast sample 7 then stopped at 660.3 ns, 0.3 ns after an
 IN1 edge and outside the windows, so that set was dropped.
+
+`runs/accuracy.txt` holds the present options and testbench against the same
+fine runs, on the circuit of commit 5fdfeff, for which the fine runs exist
+(benches/accuracy.py in a worktree of commit ad8f9c3 with the present options
+and testbench): the width differences agree within 13.5 ps at tt and 17.9 ps
+at fast, the trailing edges within 13.4 ps, and rise and fall times within
+0.76 %, but the leading edges come out up to 35.8 ps late at tt and 24.4 ps at
+fast. The rule on each leg's edge times is still not met; the width
+difference, which sets HD2, is. None of those 16 runs stopped, nor did the
+present circuit's nominal runs and samples 1 to 8 at fast and at slow_cold. The
+fine runs were not repeated on the present circuit, whose non-overlap cells add
+a hold that only a command ending early exercises, and dead times 0.06 to
+0.09 ns longer.
 
 CI (`.ci/run` with an empty HOME, in a clean clone of commit 3688084, on this
 8-core machine with nothing else running) took 85 min 17 s of wall time and 664
