@@ -385,3 +385,17 @@ instead of 287 s. The options that would give that (above) miss the accuracy
 rule, and each burst run's 124 copies are fixed by the rows' samples and
 corners, so the remaining room is in the circuit's count of transistor
 evaluations: 87 % of a run is spent evaluating the 330 PSP transistors.
+
+A clean-clone CI run of commit d4c030c, with the present circuit and options,
+was started with an empty HOME near the end of this work. Its first 17 burst
+runs took 311 to 418 s each, eight at once; the first eight shared the machine
+with the last accuracy runs, and the next nine, with the machine to themselves,
+took 311 to 345 s. That puts CI at about 100 minutes on this machine on that
+day, on which the circuit of commit 5fdfeff took 254 s for a tt burst run with
+two runs at once, against 257 s with eight at once in the CI run of commit
+3688084. The run had not finished when this was written, so the present commit
+has no finished CI run of its own. CI within 60 minutes is not met. The
+attempts so far, each above: xtrtol=7 (half the time points), the step limiter
+in place of the comb (no gain), a clock without breakpoints (a stop), a looser
+vntol or reltol (under 3 %, or a stop), and xtrtol=10 (13 % of the
+iterations).
