@@ -61,6 +61,7 @@ xudp1 updx upoff VDD VDD sg13_lv_pmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=
 xudn1 updx upoff VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * load of the delay node
 xudc VSS updx VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* restores a sharp edge from the slow ramp
 xudn2 upoffd updx VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xudp2 upoffd updx VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * strong pmos, so the hold takes any dip that the shifter's input inverter would see
@@ -88,7 +89,7 @@ xtbkeep tb upoff VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.
 * as in the other timer, twice for the series pair
 xtbin2 upon upoff upn VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtbin3 upn UPB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* twice the single nmos
+* as the other timer's, 2 um
 xtbip2 upon upoff VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * raises upon as soon as UPB falls
 xtbip3 upon UPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -279,6 +279,16 @@ A clock without breakpoints stopped at a clock edge
    and tt sample 1 stopped at 3.2551 us, 0.36 ns before a rising edge, with PD
    high. The cause was not traced, and the pulse clock stays.
 
+Runt testbench stopped, and judged the preset
+   The runt testbench first ran at the shared burst tolerances and stopped at
+   slow_cold with 'timestep too small' at 3.07 us, at a timer trip, as the
+   burst runs had before their step limiter. It now sets the core's own
+   sign-off tolerances (reltol 1e-4, chgtol 1e-15) in its control block. Its
+   first measurement also took the preset before the first window into the
+   least gap and gave -0.27 ns at slow with no pull-up pulse in the sweep; it
+   now judges only the windows and reads each window's end state by
+   interpolation, and a test covers an overlap before the first window.
+
 Equal time rows in the burst record
    At fast, one accuracy run failed in the measurement, not the simulation:
    ngspice wrote two rows with the same time at a breakpoint, and the edge
