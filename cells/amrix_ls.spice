@@ -12,9 +12,10 @@ xi2n ind inb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xi2p ind inb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * coupling capacitors
-* The set side is smaller than the reset side. That trims the rising delay onto the falling one,
-* which also waits for the latch pmos to pull qb up. Each is a count of the core's 2.22 um unit
-* (7.75 fF) as drawn, an instance a unit so that every unit has its own mismatch draw. The top
+* The set side is smaller than the reset side. With the latch pmos at 0.5 um that trimmed the
+* rising delay onto the falling one, which also waits for the latch pmos to pull qb up; with the
+* 1.5 um latch pmos the output's first inverter does that. Each is a count of the core's 2.22 um
+* unit (7.75 fF) as drawn, an instance a unit so that every unit has its own mismatch draw. The top
 * plate, written first, is the gate node.
 * Six units, 46.5 fF. At five (38.7 fF) the rising delay ran 0.44 ns behind the falling one with
 * fast devices, both supplies at their lowest and 85 C, where the kick leaves little overdrive.
@@ -59,17 +60,21 @@ xms qb gs VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 xmr q gr VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 
 * latch
-* sets the falling delay, sized with the capacitor ratio for equal edges
-xlpq q qb VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+* Long and weak, so that a kick which starts below VB still wins. The clamp brings a kicked-down
+* gate back only to about 0.5 V within 15 ns at slow_cold, and at 0.5 um length a set kick from
+* there (a 1.31 V peak) lost to this pmos on the drawn core. At 1.5 um the latch still flips from a
+* 1.19 V peak with VDD at 0.98 V. It sets the falling delay, which the output's first inverter
+* brings back onto the rising one.
+xlpq q qb VDDH VDDH sg13_hv_pmos w=1u l=1.5u ng=1
 * as xlpq
-xlpb qb q VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+xlpb qb q VDDH VDDH sg13_hv_pmos w=1u l=1.5u ng=1
 * holder only, the set and reset devices do the work
 xlnq q qb VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 * holder only
 xlnb qb q VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 
 * preset
-* three times the latch pmos at full gate drive
+* well over the latch pmos at full gate drive (three times it at 0.5 um length)
 xpre qb SETH VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * The set gate is parked at ind while SETH is high (IN is high then), where a rising kick would
 * have left it. Left at vb, its first falling kick after a preset pulled vb down by up to 0.5 V,
@@ -78,10 +83,13 @@ xpre qb SETH VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 xpgs gs SETH ind VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 
 * output
-* minimum load on qb
-xan a qb VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
-* minimum load on qb
-xap a qb VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
+* The first inverter trips low, so that it sees qb's slow rise early and its fast fall late. That
+* sets the rising and falling delays equal again with the long latch pmos: 0.04 ns apart at tt
+* and 0.17 ns at slow_cold with the best-case wiring, against 0.54 and 0.76 ns (tt, slow) with a
+* 0.3 um nmos and a 0.6 um pmos here.
+xan a qb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* minimum width
+xap a qb VDDH VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
 * taper of about two
 xbn b a VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 * taper of about two
