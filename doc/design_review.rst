@@ -33,7 +33,9 @@ built is also listed in ``signoff/pending``.
        recovered from a kick slowly and the reverse edge kicked only part of a
        step.
      - serious
-     - Shifter gates clamped from below near VB. The non-overlap cell swallows
+     - Shifter gates clamped from below near VB, and a latch pmos weak enough
+       that a kick from a gate the clamp has not yet brought back to VB still
+       flips the latch. The non-overlap cell swallows
        commands shorter than the dead time, and holds a pull-up request that
        a command a little longer leaves for at least 1.8 ns (fast) to 3.2 ns
        (slow_cold), with the pull-down waiting for it. The sequencer re-applies
@@ -42,10 +44,12 @@ built is also listed in ``signoff/pending``.
        shifter block bench with opposite edges 2 to 40 ns apart in both senses;
        runt block bench of the extracted core, commands of 3 to 7 ns in 50 ps
        steps (runt_dead_ns, runt_held) at every corner and crossed corner;
-       sequencer block bench (refresh). Open on the drawn core at slow_cold,
-       where a 3.05 ns command leaves the pull-down shifter reset (Design
-       failures, Shifter latches left set by short commands on the drawn core
-       at slow_cold).
+       sequencer block bench (refresh). On the drawn core at slow_cold a
+       3 ns command first left the pull-down shifter reset; the latch pmos is
+       now long enough that a kick from a gate below VB wins (Design failures,
+       Shifter latches left set by short commands on the drawn core at
+       slow_cold). Runt testbench at slow_cold on f70b60b: least gap 2.57 ns,
+       no window left off rest; the other corners are not yet rerun.
    * - DR3
      - The HD2 budget was worked as a width spread, but the row takes mean plus
        three sigma of HD2 in dB, whose magnitude is Rayleigh distributed.

@@ -146,6 +146,28 @@ Set capacitor short with fast devices at low supplies
    the falling one, because the kick leaves little overdrive there. Six units
    (46.5 fF) bring the difference to 0.068 ns there and 0.023 ns at tt.
 
+Shifter latches left set by short commands on the drawn core at slow_cold
+   The runt testbench on the extracted core at slow_cold (``make crossed``,
+   row runt_held, on commit 05b3268) ended 80 of its 81 windows with leg P
+   not at rest. Its first short command turned the pull-down off and, 3 ns
+   later, failed to turn it back on; each later command then started from a
+   latch in the wrong state. No two switches were on together. The cause, seen
+   on the set gate of the pull-down shifter: the falling kick takes it to
+   0.1 to 0.2 V, and the clamp, whose gate is the 1.08 V input inverter,
+   brings it back only to about 0.5 V within 15 ns, short of VB. The set kick
+   from there peaked near 1.3 V and lost to the latch pmos (1 by 0.5 um),
+   which holds the node at full gate drive; the same sweep passed on the
+   schematic, whose gate carries no wiring to divide the kick. With the latch pmos 1.5 um long the
+   latch flips in every window, also with VDD at 0.98 V (tried on the
+   extracted netlist). The longer pmos made the falling delay 0.54 ns longer
+   than the rising one at tt, against the 0.2 ns allowed; the first output
+   inverter now trips low (1 um nmos, 0.3 um pmos), so it sees the slow rise
+   of qb early and its fast fall late: 0.04 to 0.17 ns at the four corners
+   and the crossed ones (schematic). Drawn: core area 14,478 to 15,122 um2,
+   DRC and LVS clean. After the fix, on commit f70b60b: runt testbench at
+   slow_cold, least gap 2.57 ns, no window left off rest; signoff run
+   signoff/amrix_core.toml SIGNOFF PASS, leg skew -0.166 to 0.183 ns (slow).
+
 Sequencer
 ---------
 
@@ -310,28 +332,3 @@ Bias lines carry one leg's timer kick to the other
    leg's, a lone command's lead is 0.25 ns (schematic) and 0.27 ns (extracted)
    shorter at tt, so the first pulse of a burst is about that much longer. The standard burst
    includes it in its figures; a Gaussian burst is judged with the model.
-
-
-Open failures
--------------
-
-Shifter latches left set by short commands on the drawn core at slow_cold
-   The runt testbench on the extracted core at slow_cold (``make crossed``,
-   row runt_held, on commit 05b3268) shows that the shifters of the drawn core
-   need longer pulses than their schematic. A 3.0 ns command turned leg P's
-   pull-down off for 5 ns and back on, but a 3.05 ns command left it off, and
-   every shorter-than-dead-time command after it kept it off, because each
-   set kick again started from a gate that the clamp had not yet brought back
-   to VB. Near the dead time (a 5.4 ns command), a pull-up request held for
-   the latch's least time left the pull-up on as well, so 80 of the 81
-   windows ended with the leg not at rest. No two switches were on together.
-   At tt the same sweep ended every window at rest with at least 3.0 ns
-   between the switches. The clamp can raise a gate only to its own gate
-   voltage less a high-voltage threshold, about 0.3 V at slow_cold with VDD at
-   1.08 V, short of VB, and the extracted wiring divides the kick further. The
-   standard burst and its 2, 5 and 12 ns glitches pass at slow_cold, because a
-   long command restores the latches and the sequencer presets them after the
-   burst, but a 3 ns glitch, DR2's failing case, does not pass on the drawn
-   core at slow_cold. Not yet fixed. A least width for DN's low pulse in the
-   non-overlap cell, as UPB now has, and a longer least width for both, or a
-   clamp that reaches VB, are the candidates.

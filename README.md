@@ -96,8 +96,8 @@ orientation, so every route of leg N is the route of leg P moved by two shifter
 pitches. Each MIM capacitor of the core is a count of one 2.22 um unit (7.75 fF):
 six units for a shifter's set capacitor, seven for its reset capacitor and one
 for the pull-up off timer. VB, SETHU and SETHD run along the shifter row, and every
-port is labelled on metal in the top cell. The core measures 269.75 um by 53.67 um
-(14,478 um2, the area that signoff reports).
+port is labelled on metal in the top cell. The core measures 281.75 um by 53.67 um
+(15,122 um2, the area that signoff reports).
 
 Inside each cell the devices stand in two rows about a channel of third-metal
 tracks. The timer ramps and the shifter gate nodes are kept short and away from
@@ -108,13 +108,13 @@ to each of them.
 `signoff/amrix_core.toml` judges the core alone: DRC, LVS, extraction, the layout
 fault, and one row, the delay of leg N minus that of leg P from each command to
 its shifter output (benches/core.sp), over 30 mismatch samples at each corner.
-The figures below are from `signoff run signoff/amrix_core.toml` on commit
-c9f9430, whose verdict was SIGNOFF PASS (DRC, LVS, extraction, the layout fault
-and the row), while other simulations shared the machine.
+The figures below are from `signoff run signoff/amrix_core.toml` on the files of
+commit f70b60b, whose verdict was SIGNOFF PASS (DRC, LVS, extraction, the layout
+fault and the row), while other simulations shared the machine.
 
 | Row | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| Leg skew, mean - 3 sigma to mean + 3 sigma, ns | within 0.29 | -0.156 to 0.149 | -0.174 to 0.198 | -0.160 to 0.134 | -0.163 to 0.185 |
+| Leg skew, mean - 3 sigma to mean + 3 sigma, ns | within 0.29 | -0.144 to 0.150 | -0.166 to 0.183 | -0.147 to 0.142 | -0.153 to 0.179 |
 
 The nominal delays of the same bench show what the wiring costs (`signoff sim
 signoff/amrix_core.toml core --corner CORNER --samples 0`, with and without
