@@ -16,8 +16,12 @@ inverter threshold about 30 to 65 ns after PD rises (fast to slow_cold), so a ro
 apart covers 20 to 90 ns after each rising edge of PD. Their sum is almost flat and lacks the
 curvature of a single window, so the row has a carrier of its own at 450 MHz.
 
+The wake testbench holds the same limiter over its own sources, since its power-down releases
+and bursts switch the same timers.
+
     python3 benches/step_limiter.py            rewrite the block between the markers of burst.sp
     python3 benches/step_limiter.py --check    exit 1 if the block is not what the sources give
+    python3 benches/step_limiter.py --deck benches/wake.sp --sources vin1a,vin2a,vin1b,vin2b,vpd
 """
 import argparse
 import re
@@ -107,14 +111,16 @@ def wrap(text, first):
     return body
 
 
-def limiter(text):
+def limiter(text, sources=SOURCES):
     lines = logical_lines(text)
     params = {}
     for line in lines:
         if line.lower().startswith(".param"):
             params.update(dict(re.findall(r"(\w+)\s*=\s*(\S+)", line)))
     centres, row = set(), set()
-    for name in SOURCES:
+    if POWER_DOWN not in sources:
+        raise LimiterError(f"the sources must include the power-down source {POWER_DOWN}")
+    for name in sources:
         found = [line for line in lines if line.split()[:1] == [name]]
         if len(found) != 1:
             raise LimiterError(f"the deck has {len(found)} sources named {name}, not one")
@@ -149,10 +155,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--check", action="store_true")
     parser.add_argument("--deck", default=str(DECK))
+    parser.add_argument("--sources", default=",".join(SOURCES),
+                        help="comma-separated names of the command and power-down sources")
     arguments = parser.parse_args(argv)
     text = Path(arguments.deck).read_text()
     try:
-        block = limiter(text)
+        block = limiter(text, tuple(name for name in arguments.sources.split(",") if name))
     except LimiterError as error:
         print(f"step_limiter.py: {error}", file=sys.stderr)
         return 2

@@ -44,6 +44,32 @@ def test_committed_burst_deck_follows_its_sources():
     assert result.returncode == 0, result.stderr
 
 
+WAKE = ROOT / "benches" / "wake.sp"
+WAKE_SOURCES = "vin1a,vin2a,vin1b,vin2b,vpd"
+
+
+def test_committed_wake_deck_follows_its_sources():
+    result = run("--check", "--deck", WAKE, "--sources", WAKE_SOURCES)
+    assert result.returncode == 0, result.stderr
+
+
+def test_wake_windows_follow_its_releases_and_both_bursts():
+    centres = window_centres(WAKE.read_text())
+    # PD falls at 299.5 ns (first release), IN1's 40 % burst starts at 24.3 ns and its 50 % one at 2881.4 ns
+    for edge in (299.5, 24.3, 2881.4):
+        assert any(abs(centre - (edge + 4.0)) < 1e-6 for centre in centres), edge
+    # both stacked sources give edges: the 50 % burst's second IN1 pulse starts 285.714 ns later
+    assert any(abs(centre - (2881.4 + 285.714 + 4.0)) < 1e-3 for centre in centres)
+
+
+def test_sources_without_the_power_down_fail(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(SMALL)
+    result = run("--deck", deck, "--sources", "vin1b,vin2b")
+    assert result.returncode == 2
+    assert "vpd" in result.stderr
+
+
 def test_known_windows(tmp_path):
     # pulse edges start at 10 and 110 and its falls at 31 and 131, the pwl's edges at 50 and 60
     # and power-down's at 5; constant sources give none, and every window is centred 4 ns later
