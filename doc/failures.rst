@@ -295,6 +295,22 @@ Runs that stopped at the delayed power-down
    runs (tt and fast samples 1 to 8, slow_cold nominal and samples 1 to 8, tt,
    fast and slow nominal, on the circuit of commit 5fdfeff) then stopped.
 
+Wake runs that stopped after the options were loosened
+   The CI run of commit f70b60b stopped the wake testbench with 'timestep too
+   small' at slow, 0.4 ns into the first PD release (299.9 ns), and at fast,
+   4.6 ns after an IN1 edge began (2.600 us), where a dead-time timer trips. The
+   wake and quiet rows then had no figure and the run failed. xtrtol had been
+   raised from 7 to 10 after the last CI run in which the wake runs passed
+   (commit 3688084), and only the burst testbench held the step limiter. The
+   wake testbench now holds the same limiter, written by
+   benches/step_limiter.py from its own command and power-down sources.
+   With it, the wake testbench at tt, slow, fast and slow_cold on commit
+   bf996cd ran through with no stop (wake 330.9 to 335.5 ns), at 13,884 to
+   15,681 time points, about 18 % more than without it at tt. The stop at
+   slow lay outside the windows, 0.4 ns into the PD edge, and did not recur;
+   the limiter changes the steps taken before it, so what stopped that run is
+   not settled.
+
 A clock without breakpoints stopped at a clock edge
    A clock source with tanh edges and no breakpoints cut the accepted points
    at tt from 16,082 to 14,336 but the iterations only from 80,731 to 78,193,

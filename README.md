@@ -32,10 +32,10 @@ delays equal.
 
 ## Results
 
-All figures below are from one CI run (`.ci/run` with an empty HOME) of commit
-3688084 in a clean clone, reports build/signoff/amrix/report.json and
-build/signoff/amrix_core/report.json of that run, whose table and values are
-copied into runs/signoff-table.md and runs/signoff-values.csv. Every bench of
+The figures below, but for the wake-up rows, are from one CI run (`.ci/run` with
+an empty HOME) of commit f70b60b in a clean clone, report
+build/signoff/amrix/report.json of that run, whose table and values are copied
+into runs/signoff-table.md and runs/signoff-values.csv. Every bench of
 `signoff/amrix.toml` simulates the drawn and extracted core (amrix_core, with its
 wiring capacitance) together with the schematics of the other blocks, which carry
 estimated wire loads; the sequencer is co-simulated from its SystemVerilog.
@@ -47,39 +47,42 @@ samples at each corner. Every row that is not met is listed, with its reason, in
 | Row | Limit | tt | slow | fast | slow_cold | Status |
 |---|---|---|---|---|---|---|
 | Correct pulses (function, function_tt) | 16 | 16 | 16 | 16 | 16 | met |
-| Rise time, ns | at most 12 | 5.91 | 8.26 | 4.64 | 6.01 | met |
-| Fall time, ns | at most 12 | 5.79 | 7.89 | 4.75 | 5.64 | met |
-| HD2 nominal, dBc | | -96.4 | -115.1 | -105.6 | -107.0 | for information |
-| HD2 mean + 3 sigma, dBc (hd2, hd2_stretch) | at most -40 (stretch -46) | -61.2 | -55.9 | -64.6 | -58.5 | met, stretch met |
-| SRDP mean + 3 sigma, % | at most 15 | 2.4 | 5.3 | 3.1 | 7.6 | met |
-| Width difference mean +/- 3 sigma, ns | within 1 | -0.13 to 0.15 | -0.17 to 0.20 | -0.11 to 0.13 | -0.15 to 0.17 | met |
-| Least gap between a leg's switches over 30 samples, ns | at least 0 | 2.39 | 3.20 | 3.16 | -1.20 | open in that run, since fixed (below) |
-| Wake-up to first valid pulse, ns | at most 500 | 331.9 | 334.7 | 330.5 | 332.8 | met |
-| Output excursion in power-down and wake-up, mV | at most 50 | 7e-6 | 0.0023 | 2e-5 | 2e-6 | met |
+| Rise time, ns | at most 12 | 5.91 | 8.28 | 4.58 | 5.97 | met |
+| Fall time, ns | at most 12 | 5.84 | 7.89 | 4.76 | 5.64 | met |
+| HD2 nominal, dBc | | -98.0 | -96.3 | -100.7 | -101.9 | for information |
+| HD2 mean + 3 sigma, dBc (hd2, hd2_stretch) | at most -40 (stretch -46) | -56.2 | -54.1 | -59.3 | -58.4 | met, stretch met |
+| SRDP mean + 3 sigma, % | at most 15 | 1.8 | 5.4 | 4.2 | 6.9 | met |
+| Width difference mean +/- 3 sigma, ns | within 1 | -0.17 to 0.16 | -0.22 to 0.19 | -0.15 to 0.15 | -0.17 to 0.17 | met |
+| Least gap between a leg's switches over 30 samples, ns | at least 0 | 3.19 | 3.14 | 3.48 | 2.90 | met |
+| Wake-up to first valid pulse, ns | at most 500 | 332.5 | 335.5 | 330.9 | 333.3 | met (bf996cd, below) |
+| Output excursion in power-down and wake-up, mV | at most 50 | 2e-5 | 0.0043 | 2e-5 | 7e-6 | met (bf996cd, below) |
 | Enabled idle current, uA | at most 60 | 37.1 | | | | met |
-| Power-down current at 85 C, uA | at most 2 | | | 1.18 | | met |
-| Least gap with commands across the refresh, ns | at least 0 | 3.97 | 3.91 | 4.10 | 3.52 | met |
+| Power-down current at 85 C, uA | at most 2 | | | 1.27 | | met |
+| Least gap with commands across the refresh, ns | at least 0 | 4.09 | 4.03 | 4.28 | 3.63 | met |
 | Unexpected excursions across the refresh | 0 | 0 | 0 | 0 | 0 | met |
-| Lowest output voltage (vout_min_v, nominal), V | | -0.84 | -0.72 | -0.95 | -0.90 | for information |
+| Lowest output voltage (vout_min_v, nominal), V | | -0.84 | -0.72 | -0.96 | -0.91 | for information |
 
-HD2 and the width difference now meet their limits with margin at every corner,
-and HD2 its -46 dBc stretch by 9.9 dB at the worst corner (slow). Without
-mismatch the legs match below the simulation's own error. The least gap between
-a leg's switches was open in that run: in slow_cold sample 3 leg P's pull-up
-and pull-down were on together for 1.2 ns after the 5 ns glitch of the
-bad-input phase, and three more slow_cold samples left only 1.0 to 1.4 ns
-after a 5 ns glitch. The other 116 runs left at least 2.39 ns. The non-overlap
-cell now holds a pull-up request that such a command leaves until the
-pull-up shifter can take it (doc/failures.rst, Shoot-through after a command a
-little longer than the dead time). On the present circuit and options the
-slow_cold burst runs, nominal and samples 1 to 8, leave at least 2.99 ns
-(sample 3 2.99 ns, sample 6 3.10 ns), and those at fast at least 3.56 ns, with
-16 correct pulses each and no stop (`signoff sim signoff/amrix.toml burst
---corner slow_cold --samples 8`, and the same at fast). The
-figures of this table are of the circuit and options of commit 3688084; a CI run
-of the present commit was started but had not finished when this was written. The idle and
-power-down currents leave out the sequencer's own flip-flops, because d_cosim
-draws no supply current.
+HD2 and the width difference meet their limits with margin at every corner, and
+HD2 its -46 dBc stretch by 8.1 dB at the worst corner (slow). Without mismatch
+the legs match below the simulation's own error. No two switches of a leg were
+on together in any of the 124 burst runs, the least gap being 2.90 ns (slow_cold
+sample 16), and none of those runs stopped.
+
+In that CI run the wake testbench stopped with 'timestep too small' at slow
+(299.9 ns, as PD fell) and at fast (2.600 us, 4.6 ns after an IN1 edge began), so the
+wake and quiet rows gave no figure and the run failed. The CI run of commit
+9b75dd9 also failed in its spec check; only its last lines were seen here, and
+they do not name the row. The
+options had been loosened to xtrtol=10 after the CI run of commit 3688084, whose
+wake runs passed, and the wake testbench had no step limiter (Design failures,
+Wake runs that stopped after the options were loosened). It now holds the burst
+testbench's limiter over its own sources. The wake rows of the table are from
+`signoff sim signoff/amrix.toml wake --corner CORNER --samples 0` at each corner
+on commit bf996cd, four runs at once, none of which stopped; the rest of CI was
+not rerun after that change, which touches only the wake testbench. The CI run was stopped
+after the amrix configuration; the core's configuration ran on its own (Matched
+core). The idle and power-down currents leave out the sequencer's own
+flip-flops, because d_cosim draws no supply current.
 
 The model, the sequencer's own bench and reset test, its layout flow, three of
 the four planted faults and the datasheet are not built yet and are listed in
@@ -386,16 +389,27 @@ rule, and each burst run's 124 copies are fixed by the rows' samples and
 corners, so the remaining room is in the circuit's count of transistor
 evaluations: 87 % of a run is spent evaluating the 330 PSP transistors.
 
-A clean-clone CI run of commit d4c030c, with the present circuit and options,
-was started with an empty HOME near the end of this work. Its first 17 burst
-runs took 311 to 418 s each, eight at once; the first eight shared the machine
-with the last accuracy runs, and the next nine, with the machine to themselves,
-took 311 to 345 s. That puts CI at about 100 minutes on this machine on that
-day, on which the circuit of commit 5fdfeff took 254 s for a tt burst run with
-two runs at once, against 257 s with eight at once in the CI run of commit
-3688084. The run had not finished when this was written, so the present commit
-has no finished CI run of its own. CI within 60 minutes is not met. The
-attempts so far, each above: xtrtol=7 (half the time points), the step limiter
-in place of the comb (no gain), a clock without breakpoints (a stop), a looser
-vntol or reltol (under 3 %, or a stop), and xtrtol=10 (13 % of the
-iterations).
+A clean-clone CI run of commit d4c030c, with the non-overlap cells' hold and
+the present options, was started with an empty HOME. Its first 17 burst runs
+took 311 to 418 s each, eight at once; the first eight shared the machine with
+the last accuracy runs, and the next nine, with the machine to themselves, took
+311 to 345 s. It was stopped to make room for later commits.
+
+The clean-clone CI run of commit f70b60b (empty HOME; Results) ran its 124 burst
+runs in 355 to 520 s each, eight at once, and `signoff run signoff/amrix.toml`
+reported 7,241 s for its spec check. Other simulations shared the machine for
+all of that time: three at the lowest priority from the start, two at full
+priority for about 7 minutes, and up to 18 block runs at reduced and then the
+lowest priority for the last 50 minutes. It was stopped after that
+configuration, so it gives no total wall or CPU time.
+The circuit change of that commit is not what made it slower: the slow_cold
+nominal burst deck of that run and the same deck on the circuit of commit
+9b75dd9, run side by side with ngspice's `rusage`, took 73,083 and 72,265
+iterations (387 and 372 s), 1 % apart. The machine ran slower on that day than
+on the day of the CI run of commit 3688084, in which a burst run took 287 s on
+average. CI within 60 minutes is not met. The attempts so far, each above:
+xtrtol=7 (half the time points), the step limiter in place of the comb (no
+gain), a clock without breakpoints (a stop), a looser vntol or reltol (under 3
+%, or a stop), and xtrtol=10 (13 % of the iterations). The step limiter in the
+wake testbench adds about 18 % to its four runs, which come at the end of CI
+alongside the refresh and power runs.
