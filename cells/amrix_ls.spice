@@ -62,9 +62,10 @@ xmr q gr VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1
 * latch
 * Long and weak, so that a kick which starts below VB still wins. The clamp brings a kicked-down
 * gate back only to about 0.5 V within 15 ns at slow_cold, and at 0.5 um length a set kick from
-* there (a 1.31 V peak) lost to this pmos on the drawn core. At 1.5 um the latch still flips from a
-* 1.19 V peak with VDD at 0.98 V. It sets the falling delay, which the output's first inverter
-* brings back onto the rising one.
+* there (a 1.31 V peak) lost to this pmos on the drawn core. At 1.5 um it flips in every window
+* of the runt sweep at slow_cold; with VDD at 0.98 V, below the supply range, a 3.25 ns command
+* still left it reset. It sets the falling delay, which the output's first inverter brings back
+* onto the rising one.
 xlpq q qb VDDH VDDH sg13_hv_pmos w=1u l=1.5u ng=1
 * as xlpq
 xlpb qb q VDDH VDDH sg13_hv_pmos w=1u l=1.5u ng=1

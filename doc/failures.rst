@@ -157,16 +157,21 @@ Shifter latches left set by short commands on the drawn core at slow_cold
    brings it back only to about 0.5 V within 15 ns, short of VB. The set kick
    from there peaked near 1.3 V and lost to the latch pmos (1 by 0.5 um),
    which holds the node at full gate drive; the same sweep passed on the
-   schematic, whose gate carries no wiring to divide the kick. With the latch pmos 1.5 um long the
-   latch flips in every window, also with VDD at 0.98 V (tried on the
-   extracted netlist). The longer pmos made the falling delay 0.54 ns longer
-   than the rising one at tt, against the 0.2 ns allowed; the first output
+   schematic, whose gate carries no wiring to divide the kick. With the
+   latch pmos 1.5 um long the latch flips in every window. The longer pmos
+   made the falling delay 0.54 ns longer than the rising one at tt, against
+   the 0.2 ns allowed; the first output
    inverter now trips low (1 um nmos, 0.3 um pmos), so it sees the slow rise
    of qb early and its fast fall late: 0.04 to 0.17 ns at the four corners
    and the crossed ones (schematic). Drawn: core area 14,478 to 15,122 um2,
    DRC and LVS clean. After the fix, on commit f70b60b: runt testbench at
    slow_cold, least gap 2.57 ns, no window left off rest; signoff run
    signoff/amrix_core.toml SIGNOFF PASS, leg skew -0.166 to 0.183 ns (slow).
+   The margin is small: the same sweep with VDD at 0.98 V, below the supply
+   range (slow_cold models, extracted netlist of f70b60b, a scratch copy of
+   the testbench), left the pull-down off after a 3.25 ns command and every
+   command after it. A clamp that brings the gate to VB, or a stronger kick,
+   would widen it; neither is built.
 
 Sequencer
 ---------
