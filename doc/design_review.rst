@@ -48,8 +48,9 @@ built is also listed in ``signoff/pending``.
        3 ns command first left the pull-down shifter reset; the latch pmos is
        now long enough that a kick from a gate below VB wins (Design failures,
        Shifter latches left set by short commands on the drawn core at
-       slow_cold). Runt testbench at slow_cold on f70b60b: least gap 2.57 ns,
-       no window left off rest; the other corners are not yet rerun.
+       slow_cold). Runt testbench on the same circuit at every corner and
+       crossed corner: least gap 2.53 ns (slow_cold_bcs) or more, no window
+       left off rest (README, Use).
    * - DR3
      - The HD2 budget was worked as a width spread, but the row takes mean plus
        three sigma of HD2 in dB, whose magnitude is Rayleigh distributed.

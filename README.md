@@ -197,21 +197,30 @@ failed is in `signoff/pending`, the list of open items, which CI prints.
 in `runs/blocks.txt`; `make crossed` runs them once at each crossing of process,
 supplies, temperature and passives that the locked corners leave out
 (benches/blocks/crossed.toml) and records the figures and each block's budget
-rows in `runs/crossed.txt`. For the present circuit both records are partial: `make
-blocks` ran tt and slow, and `make crossed` slow_cold, fast_hot and slow_bcs,
-before the runs were stopped to leave the machine to CI; each ends where it was
-stopped. `make mismatch` runs the block testbenches that
-compare the two legs' copies of a block on one bias (input, nov, ls, drv, leg)
-with 30 fixed-seed mismatch samples at every corner, and records the mean and
-sigma of each leg-to-leg skew in `runs/mismatch.txt` (CORNER=tt runs one
-corner). Each record names the commit whose files it ran. `runs/mismatch.txt`
-holds tt only for the present circuit (`CORNER=tt CORES=8 make mismatch` on
-commit f643735): two non-overlap cells on one bias differ by 0.018 ns (one
-sigma) on each edge, a shifter by 0.012 and 0.009 ns, the input stage by 0.013
-and 0.006 ns, the pre-drivers by 0.005 ns and the legs by 0.014 and 0.008 ns.
-The other corners were not run for lack of time; the drawn core's leg-to-leg row
-covers them (section Matched core). These configurations are outside signoff/,
-so CI does not run them. They use 3 cores unless CORES is set.
+rows in `runs/crossed.txt`. Both run their corners at once, each with CORES
+runs of its own (2 unless set). Both records of the present circuit (files of
+commit aad7cc5; "dirty" because the record being written is itself a tracked
+file) are whole but for the runt testbench, whose runs exceeded signoff's
+30-minute time-out with both records and `make mismatch` sharing the machine,
+and are written there as time-outs. The runt testbench's figures on the same
+circuit, from separate runs at the same corners that finished (`signoff sim`
+of signoff/amrix.toml or benches/blocks/crossed.toml, runt, in clones of
+commits ceefad4 and aad7cc5, whose circuit is the same): least gap 2.99 ns at
+tt, 2.68 at slow, 3.44 at fast, 2.57 at slow_cold, 3.40 at fast_hot, 2.64 at
+slow_bcs, 2.53 at slow_cold_bcs and 3.49 at fast_wcs, and every window ended
+with the leg at rest. `make mismatch` runs the block
+testbenches that compare the two legs' copies of a block on one bias (input,
+nov, ls, drv, leg) with 30 fixed-seed mismatch samples at every corner, and
+records the mean and sigma of each leg-to-leg skew in `runs/mismatch.txt`
+(CORNER=tt runs one corner). Each record names the commit whose files it ran.
+`runs/mismatch.txt` holds tt only for the present circuit (`CORNER=tt CORES=8
+make mismatch` on commit aad7cc5): two non-overlap cells on one bias differ by
+0.021 and 0.025 ns (one sigma) on the leading and trailing edges, a shifter by
+0.008 and 0.013 ns, the input stage by 0.013 and 0.006 ns, the pre-drivers by
+0.005 ns and the legs by 0.014 and 0.008 ns. The other corners were not run for
+lack of time; the drawn core's leg-to-leg row covers them (section Matched
+core). These configurations are outside signoff/, so CI does not run them. `make
+mismatch` uses 3 cores unless CORES is set.
 
 `make accuracy` checks the simulator options of `signoff/amrix.toml` against a
 fine run (gear, reltol 1e-4, abstol 1e-12, vntol 1e-6, chgtol 1e-15). It runs the
