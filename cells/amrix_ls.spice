@@ -86,8 +86,8 @@ xpgs gs SETH ind VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 * output
 * The first inverter trips low, so that it sees qb's slow rise early and its fast fall late. That
 * sets the rising and falling delays equal again with the long latch pmos: 0.04 ns apart at tt
-* and 0.17 ns at slow_cold with the best-case wiring, against 0.54 and 0.76 ns (tt, slow) with a
-* 0.3 um nmos and a 0.6 um pmos here.
+* and 0.17 ns at slow_cold with best-case passives (runs/crossed.txt), against 0.54 and 0.76 ns
+* (tt, slow) with a 0.3 um nmos and a 0.6 um pmos here.
 xan a qb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * minimum width
 xap a qb VDDH VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
