@@ -15,12 +15,20 @@ lint:
 test:
 	python3 -m pytest -q tests
 
-# every configuration is run whole, and a failed one fails the target after the others ran
+# Every configuration is run whole, all at once, so that the short ones and their serial
+# layout checks fill the cores that the burst runs leave idle; a failed one fails the target
+# after the others ran. Each log is printed whole once its run has ended.
 check: rtl layout test
-	status=0; \
+	mkdir -p build/check
+	status=0; pids=""; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; \
+	    echo "== signoff run signoff/$${entry#*:}.toml"; cat build/check/$${entry#*:}.log; \
 	done; \
 	exit $$status
 

@@ -22,6 +22,7 @@ and bursts switch the same timers.
     python3 benches/step_limiter.py            rewrite the block between the markers of burst.sp
     python3 benches/step_limiter.py --check    exit 1 if the block is not what the sources give
     python3 benches/step_limiter.py --deck benches/wake.sp --sources vin1a,vin2a,vin1b,vin2b,vpd
+    python3 benches/step_limiter.py --deck benches/core.sp --sources vcmdp,vcmdn,vlset --power-down ''
 """
 import argparse
 import re
@@ -111,22 +112,22 @@ def wrap(text, first):
     return body
 
 
-def limiter(text, sources=SOURCES):
+def limiter(text, sources=SOURCES, power_down=POWER_DOWN):
     lines = logical_lines(text)
     params = {}
     for line in lines:
         if line.lower().startswith(".param"):
             params.update(dict(re.findall(r"(\w+)\s*=\s*(\S+)", line)))
     centres, row = set(), set()
-    if POWER_DOWN not in sources:
-        raise LimiterError(f"the sources must include the power-down source {POWER_DOWN}")
+    if power_down and power_down not in sources:
+        raise LimiterError(f"the sources must include the power-down source {power_down}")
     for name in sources:
         found = [line for line in lines if line.split()[:1] == [name]]
         if len(found) != 1:
             raise LimiterError(f"the deck has {len(found)} sources named {name}, not one")
         for edge, rising in source_edges(found[0], params):
             centres.add(round(edge + CENTRE_NS, 3))
-            if name == POWER_DOWN and rising:
+            if name == power_down and rising:
                 first, last = POWER_DOWN_NS
                 count = int(round((last - first) / (2 * SIGMA_NS)))
                 row.update(round(edge + first + 2 * SIGMA_NS * k, 3) for k in range(count + 1))
@@ -157,10 +158,13 @@ def main(argv=None):
     parser.add_argument("--deck", default=str(DECK))
     parser.add_argument("--sources", default=",".join(SOURCES),
                         help="comma-separated names of the command and power-down sources")
+    parser.add_argument("--power-down", default=POWER_DOWN,
+                        help="the power-down source, or '' for a deck whose power-down never moves")
     arguments = parser.parse_args(argv)
     text = Path(arguments.deck).read_text()
     try:
-        block = limiter(text, tuple(name for name in arguments.sources.split(",") if name))
+        block = limiter(text, tuple(name for name in arguments.sources.split(",") if name),
+                        arguments.power_down)
     except LimiterError as error:
         print(f"step_limiter.py: {error}", file=sys.stderr)
         return 2

@@ -62,6 +62,24 @@ def test_wake_windows_follow_its_releases_and_both_bursts():
     assert any(abs(centre - (2881.4 + 285.714 + 4.0)) < 1e-3 for centre in centres)
 
 
+CORE = ROOT / "benches" / "core.sp"
+
+
+def test_committed_core_deck_follows_its_sources():
+    result = run("--check", "--deck", CORE, "--sources", "vcmdp,vcmdn,vlset", "--power-down", "")
+    assert result.returncode == 0, result.stderr
+
+
+def test_deck_without_power_down_has_no_row(tmp_path):
+    # the commands' edges at 10, 31, 110, 131, 50 and 60 ns give windows 4 ns later, and no 450 MHz row
+    deck = tmp_path / "deck.sp"
+    deck.write_text(SMALL)
+    result = run("--deck", deck, "--sources", "vin1b,vin2b", "--power-down", "")
+    assert result.returncode == 0, result.stderr
+    assert sorted(window_centres(deck.read_text())) == [14.0, 35.0, 54.0, 64.0, 114.0, 135.0]
+    assert "limitpd" not in deck.read_text()
+
+
 def test_sources_without_the_power_down_fail(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text(SMALL)
