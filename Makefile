@@ -1,4 +1,4 @@
-.PHONY: all rtl lint test check blocks mismatch crossed burst accuracy layout layout-png clean
+.PHONY: all rtl lint test check blocks mismatch crossed burst gaussian accuracy layout layout-png clean
 
 all: rtl
 
@@ -44,6 +44,10 @@ crossed: rtl layout
 # the standard burst at typical
 burst: rtl layout
 	signoff sim signoff/amrix.toml burst --corner tt --samples 0
+
+# long Gaussian bursts through the sequencer and the model, recorded in runs/gaussian.txt
+gaussian:
+	python3 benches/logic/run.py gaussian --out build/logic
 
 # the matched core, drawn from the kit's PCells; rebuilt every time, since a fault patches its script
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
