@@ -181,9 +181,12 @@ built is also listed in ``signoff/pending``.
      - The sequencer catches each command edge asynchronously and counts twelve
        quiet clocks (R2). The least command width, 10 ns, and the least gap
        between bursts go in the datasheet.
-     - sequencer block bench (narrow command between two edges); refresh bench.
-       The Gaussian burst through the logic bench and the datasheet are not
-       built yet and are listed in ``signoff/pending``.
+     - sequencer block bench (narrow command between two edges); refresh bench;
+       logic bench, whose Gaussian burst has 10 ns tails and every command
+       centred between two clock edges (logic_bench); ``make gaussian``
+       (runs/gaussian.txt). The logic bench's sweep puts the least gap between
+       bursts at 20 clocks (714 ns), not 18. The datasheet is not written yet
+       and is listed in ``signoff/pending``.
    * - DR20
      - Listing the drawn core in place of amrix_nov and amrix_ls removed the
        cells that the non-overlap and shifter block benches and the model bench
@@ -207,8 +210,10 @@ built is also listed in ``signoff/pending``.
      - The logic bench has no corner, and its narrowest command must stay
        above the worst dead time of 5 ns.
      - minor
-     - The logic bench's narrowest command is 10 ns.
-     - Not built yet: the logic bench is listed in ``signoff/pending``.
+     - The logic bench's narrowest command is 10 ns, and it counts a narrower
+       one in its own stimulus as a failure.
+     - logic bench (logic_bench), with the model at its committed typical
+       parameters.
    * - DR23
      - Mirrored non-overlap cells would put the timers, the largest share of
        the leg-to-leg skew, in opposite orientations, an offset that the kit's
@@ -237,8 +242,9 @@ built is also listed in ``signoff/pending``.
      - Every command sets a flip-flop asynchronously, which restarts the quiet
        count through the synchronisers. The count is twelve clocks, longer than
        one burst cycle of eight.
-     - sequencer block bench (narrow command between two edges). A Gaussian
-       burst through the sequencer and the model is pending with the model.
+     - sequencer block bench (narrow command between two edges); logic bench,
+       Gaussian burst and the rule that a command less than 12 clocks after
+       the last passes whole (logic_bench); ``make gaussian``.
    * - R3
      - quiet_mv stopped at EN, so a partial pulse between EN and the first valid
        pulse passed every row.

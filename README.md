@@ -84,9 +84,8 @@ after the amrix configuration; the core's configuration ran on its own (Matched
 core). The idle and power-down currents leave out the sequencer's own
 flip-flops, because d_cosim draws no supply current.
 
-The model, the sequencer's own bench and reset test, its layout flow, three of
-the four planted faults and the datasheet are not built yet and are listed in
-`signoff/pending`.
+The model bench, the sequencer's layout flow, two of the four planted faults
+and the datasheet are not built yet and are listed in `signoff/pending`.
 
 ## Matched core
 
@@ -164,6 +163,77 @@ simulation's own error; it says only that the drawn legs are alike. The
 extracted core adds about 1.6 ns to each edge's delay and 0.9 ns to the least
 gap between a leg's switches.
 
+## Sequencer testbench
+
+The sequencer is judged in Icarus around the real-number model at its committed
+typical parameters (model/typical.svh), so the bench has no corner. The logic
+bench of `signoff/amrix.toml` runs `benches/logic/run.py bench`, which compiles
+and runs two testbenches and prints `failures` and `unknown_outputs` for the
+rows logic_bench and logic_reset. It exits non-zero when a compile or a run
+fails, when Icarus reports an error, or when a figure line is missing. Both
+testbenches put amrix_seq behind the kit's clock gate and inverter, taken from
+the kit's own Verilog, as amrix_seqwrap does in the transistor benches.
+
+The self-checking testbench (benches/logic/amrix_logic_tb.sv) builds its whole
+stimulus first, predicts EN and LSET from it by the sequencer's documented edge
+counts, and then checks the run against the prediction. Clock edges are at
+5 ns + k times 35.714 ns, and no input edge lies within 10 ps of one.
+
+| Phase | Stimulus |
+|---|---|
+| Power-up | PD high from time zero with a 40 % duty burst running, released at 300.3 ns so that IN2 is high when EN rises. |
+| Second release | A 50 % duty burst, PD raised 20 ns into a positive pulse and released mid-burst so that IN1 is high when EN rises. |
+| Refresh sweep | A 0.4 T command, then one on the other input starting 12 to 21 clock edges after it ends, in half-clock steps, 0.4 T and 10 ns wide. |
+| Gaussian burst | 24 cycles of pulse-width modulation, 10 ns at both ends and 0.4 T in the middle, every command centred halfway between two clock edges. |
+
+| Check | Rule |
+|---|---|
+| EN and LSET | Equal to the prediction at every mid-clock and 0.5 ns after every PD rise. They change only on a clock edge or at PD, are never high together, and EN rises at least two clocks after LSET falls. After release LSET is high from the second to the fourth clock edge and EN rises on the sixth. A command that ends before edge k, with none rising before k + 13, drops EN at k + 15, pulses LSET from k + 16 to k + 17 and raises EN at k + 19. |
+| Outputs at zero | Within 50 mV of ground in power-down from 50 ns after PD rises, and from release until EN rises. |
+| Gates | A command that begins while EN is low gives no pulse, even if EN rises before it ends. One that EN cuts may give one pulse, which must end within 40 ns of EN falling. |
+| Whole commands | Exactly one pulse of the command's polarity, starting within the command or 40 ns after it. It reaches 80 % of VDDH (3.3 V) for a 0.4 T command and half of VDDH for a narrower one, and its width at half its own peak is within 1 ns of the command's width plus the steady offset, the mean over the 0.4 T commands. Pulses that swing straight into the opposite one (50 % duty) are not held to the width rule. |
+| Bursts | A command less than 12 clocks or at least 20 clocks after the latest command's end passes whole, and EN neither falls nor LSET rises inside a Gaussian burst. |
+| Stimulus | No command narrower than 10 ns, and the Gaussian burst holds 10 ns and 30 ns commands on both inputs. |
+| Pulses | Every pulse answers a command, no output value is unjudged, and no pulse is left open. |
+
+The reset test (benches/logic/amrix_reset_tb.sv) runs three copies of the
+sequencer and the model: PD high before time zero, and PD raised at 1 ns with
+the clock held low and held high until 50 ns. It then releases PD, runs a short
+burst and raises PD again 20 ns into a pulse. Each nanosecond from 2 ns to 3 us
+it counts as unknown_outputs every x or z on EN or LSET and every model output
+that is not a number.
+
+`signoff sim signoff/amrix.toml logic --corner tt --samples 0` on commit 488f5bf
+gave failures = 0 and unknown_outputs = 0 in 6.3 s, of which the compiles and
+runs of the two testbenches took 5.4 s. The testbench simulates 72.3 us with
+156 commands. 127 passed whole, 5 were cut by EN falling at a refresh or at PD,
+24 were shut out by a closed gate, and the steady width offset was -0.921 ns.
+The same testbench run with +list prints the sweep, which sets the least gap
+between bursts:
+
+| Swept command's start after the first command's end | 0.4 T command | 10 ns command |
+|---|---|---|
+| 12.55 and 13.05 clocks | whole | whole |
+| 13.55 to 15.05 clocks | cut by the refresh | whole |
+| 15.55 to 19.05 clocks | shut out by the gate | shut out by the gate |
+| 19.55 to 21.05 clocks | whole | whole |
+
+A burst that follows another must therefore start at least 20 clocks (714 ns)
+after the previous one ends, to pass its first command at any clock phase. The
+18 clocks (640 ns) given in the architecture (Amrix architecture, Operation)
+shut the first command out.
+
+The planted fault tests/faults/en_before_settle.patch takes EN from the fourth
+wake stage, so it rises one clock after LSET falls. On a scratch copy with the
+patch applied the testbench reported failures = 4: EN high against the
+prediction at both releases, and EN rising 35.7 ns after LSET fell at both.
+
+`make gaussian` runs two 128-cycle Gaussian bursts through the sequencer and the
+model, one with every command centred halfway between two clock edges and one
+with every command centred on an edge, and writes every command with its
+verdict into `runs/gaussian.txt`. On commit 488f5bf all 512 commands passed,
+16 of them 10 ns and 8 of them 30 ns wide, in 11.7 s.
+
 ## Ports
 
 | Port | Domain | Direction | Description |
@@ -240,6 +310,7 @@ not part of CI.
 | rtl | The wake-up sequencer in SystemVerilog. |
 | benches | The testbenches of the whole macro (burst, wake, power, refresh) and the core, the measurement code, the accuracy check and the generator of the burst's step limiter. |
 | benches/blocks | Block testbenches, run at each corner by `make blocks`. |
+| benches/logic | The sequencer's self-checking testbench and reset test in Icarus, the pulse meter and the script that runs them. |
 | signoff | The sign-off configuration, the copy of the locked limits and the open items. |
 | layout | The KLayout script that draws amrix_core from the kit's PCells, and the one that plots it. |
 | tests | Tests of the measurement code and the accuracy check, with their inputs in tests/cases, and the planted faults. |
