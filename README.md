@@ -110,13 +110,15 @@ to each of them.
 `signoff/amrix_core.toml` judges the core alone: DRC, LVS, extraction, the layout
 fault, and one row, the delay of leg N minus that of leg P from each command to
 its shifter output (benches/core.sp), over 30 mismatch samples at each corner.
-The figures below are from `signoff run signoff/amrix_core.toml` on the files of
-commit f70b60b, whose verdict was SIGNOFF PASS (DRC, LVS, extraction, the layout
-fault and the row), while other simulations shared the machine.
+The figures below are from `signoff run signoff/amrix_core.toml -j 3` on the files
+of commit c59a81d, whose verdict was SIGNOFF PASS (DRC, LVS, extraction, the layout
+fault and the row), while other simulations shared the machine. The core
+testbench now runs at the burst's tolerances with the burst's step limiter
+(section Run time); none of its 124 runs stopped.
 
 | Row | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| Leg skew, mean - 3 sigma to mean + 3 sigma, ns | within 0.29 | -0.144 to 0.150 | -0.166 to 0.183 | -0.147 to 0.142 | -0.153 to 0.179 |
+| Leg skew, mean - 3 sigma to mean + 3 sigma, ns | within 0.29 | -0.138 to 0.141 | -0.158 to 0.173 | -0.148 to 0.141 | -0.150 to 0.173 |
 
 The nominal delays of the same bench show what the wiring costs (`signoff sim
 signoff/amrix_core.toml core --corner CORNER --samples 0`, with and without
@@ -337,6 +339,29 @@ iteration for the circuit's 330 PSP transistors, with four other runs on the
 machine), so the cost follows the number of steps. The bad-input phase of the
 burst testbench was packed closer earlier, which shortened the run from 3.5 to
 3.28 us.
+
+The Newton iterations, not the time points alone, set the cost. The tt burst
+of the present circuit (`signoff sim signoff/amrix.toml burst --corner tt
+--samples 0` on commit 4b06ca6, then the same deck with ngspice's `rusage` run
+alone) took 75,185 iterations over 14,986 accepted and 4,967 rejected time
+points, 3.8 iterations a point, and 285 s, of which 243 s went into loading the
+devices. On the first 1.3 us of the same deck, options that loosen the Newton
+test but keep the truncation-error test barely moved the count (26,351
+iterations as chosen): itl4 of 20 or 40 gave the same 26,351, reltol 1e-3 with
+xtrtol 5 gave 25,930, vntol 1e-5 25,763 and abstol 1e-10 25,962. No time
+step failed to converge, so the rejected points are truncation-error rejects,
+and the iterations follow the switching that the burst asks for.
+
+The core's configuration used the fine tolerances (reltol 1e-4, chgtol 1e-15)
+until commit c59a81d, because the burst's stopped 2 of its 120 runs at a timer
+trip. Its testbench now holds the burst's step limiter, and it runs at the
+burst's tolerances with rshunt. Against the fine run on samples 1 to 8 the
+core's skew moved by at most 13 ps at tt and 7 ps at fast, and its edge times by
+12 to 26 ps together on both legs (`signoff sim` of a scratch configuration with
+each option set, commit c59a81d). A whole run of the configuration took 44 CPU
+minutes, about half of what it took before, and none of its 124 runs stopped.
+`make check` now starts both configurations at once, so that the core's runs
+fill the cores that the last burst runs leave idle.
 
 The simulator options (spice.options in `signoff/amrix.toml`) are
 `method=gear reltol=5e-4 abstol=1e-12 vntol=1e-6 chgtol=5e-15 xtrtol=10`. The
