@@ -1,0 +1,4 @@
+read_db $::env(ODB)
+
+# every unrouted net is listed as ODB-0232
+puts "design routed: [design_is_routed -verbose]"
