@@ -1,12 +1,26 @@
-.PHONY: all rtl lint test check blocks mismatch crossed burst accuracy layout layout-png clean
+.PHONY: all rtl seq-netlist lint test check blocks mismatch crossed burst accuracy layout layout-png clean
 
-all: rtl
+all: rtl seq-netlist
 
 rtl: build/rtl/amrix_seq.vvp
 
 build/rtl/amrix_seq.vvp: rtl/amrix_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# the sequencer synthesised by the flow's own synthesis step, as a spice subcircuit of kit cells
+SEQ_WORK = $(CURDIR)/build/seq/flow
+SEQ_SYNTH = $(SEQ_WORK)/results/ihp-sg13g2/amrix_seq/base/1_2_yosys.v
+KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+seq-netlist: build/seq/amrix_seq.spice
+
+build/seq/amrix_seq.spice: rtl/amrix_seq.sv flow/config.mk flow/constraint.sdc flow/cells_dff.v flow/seq_spice.tcl
+	rm -rf $(SEQ_WORK) $@
+	mkdir -p $(@D)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(SEQ_WORK) $(SEQ_SYNTH) \
+	    > build/seq/synth.log 2>&1 || { tail -20 build/seq/synth.log; exit 1; }
+	KIT_SPICE=$(KIT_SPICE) NETLIST=$(SEQ_SYNTH) OUTPUT=$@ TMPDIR=/tmp yosys -q -c flow/seq_spice.tcl
 
 lint:
 	verilator --lint-only -Wall rtl/amrix_seq.sv
@@ -16,7 +30,7 @@ test:
 	python3 -m pytest -q tests
 
 # every configuration is run whole, and a failed one fails the target after the others ran
-check: rtl layout test
+check: rtl seq-netlist layout test
 	status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -55,4 +69,4 @@ layout-png: layout
 	$(KLAYOUT) -r layout/plot.py -rd gds=build/layout/amrix_core.gds -rd png=doc/amrix_core.png
 
 clean:
-	rm -rf build/rtl build/layout
+	rm -rf build/rtl build/seq build/layout

@@ -1,5 +1,6 @@
 amrix power: power-down then enabled idle, clock running throughout
 .include ../cells/amrix.spice
+.include ../build/seq/amrix_seq.spice
 .param vdd=1.2 vddh=3.3
 
 * supplies, each current counted
@@ -14,6 +15,8 @@ cref pref vref 1p
 xmref pref pref vref vref sg13_lv_pmos w=8u l=2u as=2.88p ad=2.88p ps=16.72u pd=16.72u
 xmout ibias_m pref vref vref sg13_lv_pmos w=8u l=2u as=2.88p ad=2.88p ps=16.72u pd=16.72u
 vibias ibias_m ibias 0
+* pad and wiring of the ibias input
+cibias ibias 0 1p
 
 * 28 MHz clock
 vclk clk_s 0 pulse(0 {vdd} 5n 1n 1n 16.857n 35.714n)

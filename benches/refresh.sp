@@ -1,5 +1,6 @@
 amrix refresh: a new command swept across the after-burst refresh
 .include ../cells/amrix.spice
+.include ../cells/amrix_seq_cosim.spice
 .param vdd=1.2 vddh=3.3
 .param period=285.714n
 

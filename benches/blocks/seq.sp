@@ -1,5 +1,6 @@
 amrix_seq wake-up and refresh, co-simulated with the kit clock gate and buffers
 .include $ROOT/cells/amrix_seqwrap.spice
+.include $ROOT/cells/amrix_seq_cosim.spice
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
