@@ -65,8 +65,8 @@ built is also listed in ``signoff/pending``.
      - serious
      - CLK passes the kit clock gate sg13g2_lgcp_1, enabled by not PD. The power
        bench keeps CLK running through power-down.
-     - power bench (pd_ua at fast and 85 C, idle_ua). The synthesised sequencer
-       at transistor level is not built yet and is listed as pending.
+     - power bench (pd_ua at fast and 85 C, idle_ua), with the synthesised
+       sequencer at transistor level.
    * - DR5
      - With a 2 ns dead time floor, 2 ns gate edges and 0.3 ns driver skew the
        gap under the 0.4 V conduction criterion was negative at the slow corner.
@@ -200,9 +200,9 @@ built is also listed in ``signoff/pending``.
        0.84 uA to the 0.96 uA power-down current at fast and 85 C.
      - minor
      - The pd_current row with the synthesised sequencer at transistor level
-       decides.
-     - Not built yet: the sequencer at transistor level is listed in
-       ``signoff/pending`` (sequencer_current).
+       decides. It gave 1.83 uA, 0.56 uA above the co-simulated figure, so the
+       sequencer keeps its supply and flip-flops in power-down.
+     - pd_current row (power bench at fast and 85 C).
    * - DR22
      - The logic bench has no corner, and its narrowest command must stay
        above the worst dead time of 5 ns.

@@ -188,6 +188,16 @@ No reset in co-simulation
    load nets are now written by a combinational process, which runs once at
    time zero.
 
+Catchers unmapped by the stock flow
+   The flow's synthesis stopped with the two catchers left as unmapped
+   asynchronous-load flip-flops. Its flip-flop mapping (Yosys's dfflibmap) found
+   a kit cell only for a flip-flop with a reset, and passed over
+   sg13g2_sdfbbp_1, the kit's one flip-flop with both set and reset, which is a
+   scan cell. flow/cells_dff.v now maps every flip-flop for the flow
+   (DFF_MAP_FILE), after Yosys has turned each load into a set and a reset: the
+   catchers to sg13g2_sdfbbp_1 with its scan enable tied low, the others to
+   sg13g2_dfrbpq_1. The RTL was not changed.
+
 Benches and measurement
 -----------------------
 
@@ -284,6 +294,19 @@ CI over two hours, and the stops back
    24 ps with the comb, so the comb's restarts were not the cause of that
    error, which is open. The width difference stays within 16.5 ps
    (runs/accuracy.txt, made on the circuit of commit 5fdfeff).
+
+Time step too small at the bias input
+   With the synthesised sequencer in the power testbench, the run at fast and
+   85 C stopped at 1.0946 us with the time step too small at the output of the
+   bench's reference mirror, 95 ns after PD fell and at a falling clock edge,
+   while the bias lines settled smoothly. The co-simulated sequencer had run
+   through. The IBIAS line had no capacitance but the devices'. A 1 pF
+   capacitor, as the pad and wiring of a bias input would have, was placed on
+   it in the power testbench, and the run went through with the same pd_ua
+   (1.827 uA) as was measured before the stop (``signoff sim
+   signoff/amrix.toml power --corner fast --at temp=85`` on the files of commit
+   c1de828, without the capacitor and with it). The cause was not traced
+   further. The co-simulated testbenches were not changed.
 
 Runs that stopped at the delayed power-down
    With limiter windows after the command edges only, fast sample 5 stopped at

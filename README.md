@@ -81,11 +81,19 @@ testbench's limiter over its own sources. The wake rows of the table are from
 on commit bf996cd, four runs at once, none of which stopped; the rest of CI was
 not rerun after that change, which touches only the wake testbench. The CI run was stopped
 after the amrix configuration; the core's configuration ran on its own (Matched
-core). The idle and power-down currents leave out the sequencer's own
-flip-flops, because d_cosim draws no supply current.
+core). In that run the idle and power-down currents left out the sequencer's
+own flip-flops, because d_cosim draws no supply current. The power testbench
+now simulates the synthesised sequencer at transistor level (Sequencer), which
+adds 12.2 uA to the idle current at tt and 0.56 uA to the power-down current at
+fast and 85 C.
 
-The model, the sequencer's own bench and reset test, its layout flow, three of
-the four planted faults and the datasheet are not built yet and are listed in
+The planted fault of `signoff/amrix.toml` (tests/faults/bias_pd_switch.patch)
+leaves the power-down switch of the IBIAS input out of amrix_bias, so the bench's
+reference current flows on in power-down. On a patched copy of commit 7f0339e,
+pd_current gave 12.04 uA at fast and 85 C against its 2 uA limit, both in
+`signoff sim` and in the fault check of `signoff run --only faults`, which was
+stopped after that run. The model, the sequencer's own bench and reset test, two
+of the four planted faults and the datasheet are not built yet and are listed in
 `signoff/pending`.
 
 ## Matched core
@@ -164,6 +172,75 @@ simulation's own error; it says only that the drawn legs are alike. The
 extracted core adds about 1.6 ns to each edge's delay and 0.9 ns to the least
 gap between a leg's switches.
 
+## Sequencer
+
+The wake-up sequencer (rtl/amrix_seq.sv) goes through the kit's stock OpenROAD
+flow, OpenROAD-flow-scripts in `$FLOW_HOME` on the ihp-sg13g2 platform, from
+flow/config.mk and flow/constraint.sdc. `flow/run.sh WORK` runs the flow through
+its final report in the folder WORK and prints the figures below; the flow bench
+of `signoff/amrix.toml` runs it in its own run folder. The flow repairs and
+times both Liberty corners (CORNERS = slow fast, with the kit's
+sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C), with a 5 %
+derate on every delay and a hold margin of 0.1 ns. The clock period is
+35.714 ns. PD, IN1 and IN2 are asynchronous to the clock, but they are given an
+input delay of a fifth of the period, so that the reset and load paths get
+recovery and removal checks. EN and LSET have an output delay of a fifth of the
+period.
+
+The command catchers load asynchronously, which needs a flip-flop with both set
+and reset. The stock mapping takes no such kit cell and left both catchers
+unmapped, so flow/cells_dff.v maps every flip-flop (DFF_MAP_FILE): the catchers
+to sg13g2_sdfbbp_1 with its scan input held off, the others to sg13g2_dfrbpq_1.
+The routed block holds 79 cells, 21 of them flip-flops, on a die of 94.3 um by
+94.3 um.
+
+| Figure | Taken from | Value |
+|---|---|---|
+| violations | DRC markers after detailed routing, nets with antenna violations and unrouted nets of the final database, added | 0 |
+| setup_slack_ns | worst setup or recovery slack over both corners, metrics of the final report | 27.64 |
+| hold_slack_ns | worst hold or removal slack over both corners, metrics of the final report | 0.119 |
+
+The figures are from `signoff sim signoff/amrix.toml flow --corner tt --samples
+0` on commit 7f0339e. The worst setup slack is the recovery check of a counter
+flip-flop at slow, and the worst hold slack a synchroniser stage at fast. The
+run took 92 s of wall time, about 57 s of it in the tools and the rest in the
+flow's own make. The flow runs on one thread (NUM_CORES), because with every
+core each global placement took 24 s on a machine shared with simulations,
+against under a second on one thread. The flow's `make lvs` fails as installed
+and is not run; KLayout DRC of the final GDS is not run either.
+
+`make seq-netlist` runs the flow's synthesis step alone (in build/seq/flow) and
+turns its netlist, 1_2_yosys.v, into the subcircuit build/seq/amrix_seq.spice
+with Yosys's write_spice (flow/seq_spice.tcl), in about 4 s. Each kit cell is
+read as a black box whose ports are those of its subcircuit in the kit's SPICE
+netlist, in the same order, so every instance line follows the kit's port order
+(sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS). VDD and VSS are added as the last two
+ports of amrix_seq and wired to every cell. The power testbench includes this
+subcircuit behind the same clock gate and output buffers
+(cells/amrix_seqwrap.spice) that the other testbenches use around the
+co-simulated sequencer (cells/amrix_seq_cosim.spice), so idle_ua and pd_ua
+include the sequencer's own current. signoff refuses the power testbench when
+the netlist has not been built. The sequencer's block testbench
+(benches/blocks/seq.sp), run once at tt with this subcircuit in place of the
+co-simulation (`signoff sim` of a scratch configuration on the files of commit
+7f0339e), gave every wake-up and refresh time within 0.3 ns of the co-simulated
+figures, caught the narrow command, and cleared EN 0.87 ns after PD rose
+against 0.27 ns. The synthesised netlist has no clock tree, so
+the six clock buffers and two clock inverters of the routed block are not in
+these figures.
+
+| Figure | Co-simulated sequencer, commit 4b06ca6 | Synthesised sequencer, commit c1de828 |
+|---|---|---|
+| idle_ua at tt | 37.07 | 49.32 |
+| pd_ua at fast and 85 C | 1.269 | 1.827 |
+
+Both columns are from `signoff sim signoff/amrix.toml power --corner tt
+--samples 0` and `--corner fast --at temp=85`. The power-down current meets its
+2 uA limit with 0.17 uA to spare, so the sequencer keeps its supply and its
+flip-flops in power-down. The power testbench carries 1 pF on the IBIAS line
+(Design failures, Time step too small at the bias input), and its runs take
+about five times as long as with the co-simulated sequencer (Run time).
+
 ## Ports
 
 | Port | Domain | Direction | Description |
@@ -179,8 +256,9 @@ gap between a leg's switches.
 
 The project needs the sign-off command `signoff`, which is installed on the
 design machines and is not part of this repository, together with ngspice 45,
-Icarus Verilog 13 and the IHP SG13G2 PDK in `$PDK_ROOT`. Python packages are
-listed in `requirements.txt`.
+Icarus Verilog 13 and the IHP SG13G2 PDK in `$PDK_ROOT`. The sequencer's flow and
+netlist need Yosys 0.69, OpenROAD 26Q2 and OpenROAD-flow-scripts, whose flow
+folder is `$FLOW_HOME`. Python packages are listed in `requirements.txt`.
 
 Simulate the standard eight-cycle burst at typical:
 
@@ -189,6 +267,10 @@ Simulate the standard eight-cycle burst at typical:
 Run the tests, the measurement tests and then the whole sign-off:
 
     make check
+
+`make check` builds the co-simulated sequencer (`make rtl`), the synthesised one
+(`make seq-netlist`) and the core's layout first. The sequencer's flow alone runs
+with `flow/run.sh WORK`, in a folder WORK outside the tracked files.
 
 `make check` ends with the last line of `signoff run signoff/amrix.toml`. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -236,13 +318,14 @@ not part of CI.
 
 | Folder | Contents |
 |---|---|
-| cells | One SPICE subcircuit a block. amrix_core and amrix are the levels above the leaf cells. amrix_seqwrap holds the sequencer's co-simulation, clock gate and output buffers. |
+| cells | One SPICE subcircuit a block. amrix_core and amrix are the levels above the leaf cells. amrix_seqwrap holds the sequencer's clock gate and output buffers, and amrix_seq_cosim the sequencer's co-simulation. |
 | rtl | The wake-up sequencer in SystemVerilog. |
+| flow | The stock OpenROAD flow of the sequencer: its configuration, constraints and flip-flop mapping, the script that runs it and reads its figures, and the Yosys script that writes the synthesised sequencer as a SPICE subcircuit. |
 | benches | The testbenches of the whole macro (burst, wake, power, refresh) and the core, the measurement code, the accuracy check and the generator of the burst's step limiter. |
 | benches/blocks | Block testbenches, run at each corner by `make blocks`. |
 | signoff | The sign-off configuration, the copy of the locked limits and the open items. |
 | layout | The KLayout script that draws amrix_core from the kit's PCells, and the one that plots it. |
-| tests | Tests of the measurement code and the accuracy check, with their inputs in tests/cases, and the planted faults. |
+| tests | Tests of the measurement code, the accuracy check and the flow's figures, with their inputs in tests/cases, and the planted faults. |
 | doc | The design review table and the notes on design failures. |
 | runs | Recorded results. |
 
@@ -422,3 +505,10 @@ gain), a clock without breakpoints (a stop), a looser vntol or reltol (under 3
 %, or a stop), and xtrtol=10 (13 % of the iterations). The step limiter in the
 wake testbench adds about 18 % to its four runs, which come at the end of CI
 alongside the refresh and power runs.
+
+The power testbench has simulated the synthesised sequencer since commit
+c1de828, which made each of its two CI runs about five times dearer: at fast
+and 85 C, with other simulations on the machine, 6 min 42 s against 1 min 18 s
+with the co-simulated sequencer. The planted power-down switch fault adds a
+third run of the same length. The sequencer's flow adds one run of about 92 s
+on one core, and `make seq-netlist` about 4 s to the build.
