@@ -308,6 +308,16 @@ Time step too small at the bias input
    c1de828, without the capacitor and with it). The cause was not traced
    further. The co-simulated testbenches were not changed.
 
+   The capacitor does not remove the cause. A shortened power testbench (600 ns
+   of power-down, then 1 us idle, to cut its run time) stopped at tt in the same
+   way at 648.2 ns, on a rising clock edge 48 ns after PD fell, with the bias
+   lines settling smoothly and the clock and PD nodes wiggling by some 80 uV
+   about ground (``signoff sim`` of a scratch configuration on the files of
+   commit 608abe1, the run repeated with the bias nodes saved). The power
+   testbench therefore keeps its timing of 1 us of power-down and 1.5 us idle,
+   whose runs at tt, at fast and 85 C and under the power-down fault went
+   through. This stop stays open.
+
 Runs that stopped at the delayed power-down
    With limiter windows after the command edges only, fast sample 5 stopped at
    3.1116 us and tt sample 8 at 3.1161 us, 32 and 37 ns after PD rose, with
