@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+import model_bench  # noqa: E402
 
 MODEL = ROOT / "model" / "amrix_model.sv"
 TESTBENCH = ROOT / "benches" / "model_tb.sv"
@@ -30,8 +31,7 @@ pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs 
 
 def simulate(folder, events, parameters=PARAMETERS):
     folder = Path(folder)
-    (folder / "parameters.svh").write_text(
-        ",\n".join(f".{name}({value!r})" for name, value in parameters.items()) + "\n")
+    (folder / "parameters.svh").write_text(model_bench.parameter_file(parameters))
     lines = [f"{time} {name} {level}" for time, name, level in sorted(events)]
     (folder / "events.txt").write_text("\n".join(lines) + "\n")
     subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-I", str(MODEL.parent), "-o", str(folder / "tb.vvp"),
@@ -150,3 +150,18 @@ def test_typical_parameters(tmp_path):
     events = [(10, "en", 1), (400, "stop", 0)] + command("in1", 100, 114.29)
     table = simulate(tmp_path, events, parameters={})
     assert 0.8 * VDDH < np.max(table["outp"]) < VDDH
+
+
+def test_gaussian_burst_passes_every_command(tmp_path):
+    # pulse-width modulated burst under a Gaussian window, the narrowest commands 10 ns wide
+    cycles, period = 32, 1e3 / 3.5
+    events = [(10, "en", 1), (200 + (cycles + 1) * period, "stop", 0)]
+    for cycle in range(cycles):
+        width = max(10.0, 0.4 * period * math.exp(-0.5 * ((cycle - cycles / 2) / (cycles / 6)) ** 2))
+        start = 200 + cycle * period
+        events += command("in1", round(start, 3), round(width, 3))
+        events += command("in2", round(start + period / 2, 3), round(width, 3))
+    table = simulate(tmp_path, events, dict(PARAMETERS, step_ns=0.05, settle_v=1e-4))
+    pulses = measure.find_pulses(table["time"], table["outp"] - table["outn"], VDDH)
+    assert sum(pulse.polarity > 0 for pulse in pulses) == cycles
+    assert sum(pulse.polarity < 0 for pulse in pulses) == cycles
