@@ -264,13 +264,20 @@ def model_parameters(core, hold, leg, command_range):
             note(f"leg {name.upper()}: the shifter outputs' dead time of {dead * 1e9:.3f} ns lies outside the"
                  f" {command_range[0] * 1e9:.2f} to {command_range[1] * 1e9:.2f} ns that the short commands"
                  " bracket, so the nearer end is taken")
+        # A slow pull-up's exponential can start after a held request lets go, and the model then
+        # keeps the pull-up on for one sample step.
+        least = hold + bridge["up_off"] - bridge["up_on"]
+        if least < STEP_NS * 1e-9:
+            note(f"leg {name.upper()}: the rising edge's exponential starts {-least * 1e9:.3f} ns after the shortest"
+                 f" pull-up lets go, so min_hold is one sample step")
+            least = STEP_NS * 1e-9
         values = {
             "delay_down_off": shifter["down_off"] + bridge["down_off"],
             "delay_up_on": shifter["up_on"] + bridge["up_on"],
             "delay_up_off": shifter["up_off"] + bridge["up_off"],
             "delay_down_on": shifter["down_on"] + bridge["down_on"],
             "min_command": narrowest,
-            "min_hold": hold + bridge["up_off"] - bridge["up_on"],
+            "min_hold": least,
             "tau_up": bridge["tau_up"],
             "tau_down": bridge["tau_down"],
         }
@@ -281,8 +288,6 @@ def model_parameters(core, hold, leg, command_range):
             raise MeasureError(f"leg {name.upper()}: the pull-up comes on before the dead time is out")
         if parameters[f"delay_down_on_{name}"] <= parameters[f"delay_up_off_{name}"]:
             raise MeasureError(f"leg {name.upper()}: the pull-down comes on before the pull-up is off")
-        if parameters[f"min_hold_{name}"] <= 0:
-            raise MeasureError(f"leg {name.upper()}: the least pull-up time is not positive")
     parameters.update(tau_float=TAU_FLOAT_NS, step_ns=STEP_NS, settle_v=SETTLE_V)
     return parameters
 

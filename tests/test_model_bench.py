@@ -287,6 +287,14 @@ def test_dead_time_outside_the_short_commands_takes_the_nearer_end():
     assert parameters["min_command_n"] == pytest.approx(5.5)
 
 
+def test_least_pull_up_time_is_one_step_where_the_edge_starts_late():
+    core, bridge = composed()
+    bridge["p"]["up_on"] = 6e-9
+    parameters = model_bench.model_parameters(core, 4e-9, bridge, (4e-9, 6e-9))
+    assert parameters["min_hold_p"] == pytest.approx(model_bench.STEP_NS)
+    assert parameters["min_hold_n"] == pytest.approx(4 + 0.75 - 1.5)
+
+
 def test_parameters_refuse_a_pull_down_back_before_the_pull_up_is_off():
     core, bridge = composed()
     core["p"]["down_on"] = 1e-9
