@@ -112,7 +112,8 @@ built is also listed in ``signoff/pending``.
        the model.
      - minor
      - The planted fault that moves a model figure acts on an edge.
-     - pending with the model and the planted faults.
+     - model bench at every corner (README, section Real-number model); the
+       pull-up fault of ``signoff/amrix.toml`` fails model_own_rise.
    * - DR12
      - CI time was assumed, not measured.
      - minor
@@ -172,8 +173,9 @@ built is also listed in ``signoff/pending``.
      - serious
      - The slip becomes a width entered per finger instead of in total, and the
        model bench prints the model's own rise and fall against 12 ns.
-     - Not built yet: the model, its bench and the planted circuit faults are
-       listed in ``signoff/pending``.
+     - The [[fault]] tests/faults/pullup_per_finger.patch of
+       ``signoff/amrix.toml``, which fails the row model_own_rise (README,
+       section Real-number model).
    * - DR19
      - The plan's four-clock refresh would fire inside a Gaussian burst, whose
        tail commands leave 3.7 quiet clocks per half cycle.
@@ -192,9 +194,9 @@ built is also listed in ``signoff/pending``.
      - The non-overlap and shifter block benches include their schematics
        themselves and say that their figures are schematic; the input and bias
        benches use the extracted core.
-     - ``make blocks`` (runs/blocks.txt). The model bench, which is to take its
-       dead times and delays from the extracted core, is not built yet and is
-       listed in ``signoff/pending``.
+     - ``make blocks`` (runs/blocks.txt). The model bench lists amrix_core and
+       takes its dead times and delays from the extracted core
+       (benches/model_core.sp), at every corner.
    * - DR21
      - With the sequencer at transistor level, its 21 flip-flops may add about
        0.84 uA to the 0.96 uA power-down current at fast and 85 C.
@@ -238,7 +240,8 @@ built is also listed in ``signoff/pending``.
        count through the synchronisers. The count is twelve clocks, longer than
        one burst cycle of eight.
      - sequencer block bench (narrow command between two edges). A Gaussian
-       burst through the sequencer and the model is pending with the model.
+       burst through the sequencer and the model is pending with the logic
+       bench.
    * - R3
      - quiet_mv stopped at EN, so a partial pulse between EN and the first valid
        pulse passed every row.

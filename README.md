@@ -84,9 +84,10 @@ after the amrix configuration; the core's configuration ran on its own (Matched
 core). The idle and power-down currents leave out the sequencer's own
 flip-flops, because d_cosim draws no supply current.
 
-The model, the sequencer's own bench and reset test, its layout flow, three of
-the four planted faults and the datasheet are not built yet and are listed in
-`signoff/pending`.
+The model rows were added after that run, and their figures are in section
+Real-number model. The sequencer's own bench and reset test, its layout flow,
+two of the four planted faults and the datasheet are not built yet and are
+listed in `signoff/pending`.
 
 ## Matched core
 
@@ -164,6 +165,159 @@ simulation's own error; it says only that the drawn legs are alike. The
 extracted core adds about 1.6 ns to each edge's delay and 0.9 ns to the least
 gap between a leg's switches.
 
+## Real-number model
+
+`model/amrix_model.sv` (module amrix_model) models the macro from its pins. It
+turns IN1, IN2 and EN into the real voltages OUTP and OUTN, in volts, with time
+in ns. Its decode is that of the input stage. A leg's gate opens while EN is
+high and the leg's input is low, and closes when EN falls. Leg P is asked on
+while IN1 is high, IN2 is low and its gate is open, and leg N likewise with the
+inputs exchanged.
+
+Each leg switches at fixed delays after the edges of its command. For a
+command from t_r to t_f:
+
+| Switch | Time |
+|---|---|
+| Pull-down off | t_r + delay_down_off |
+| Pull-up on, if t_f - t_r is at least min_command | t_on = t_r + delay_up_on |
+| Pull-up off | t_off = max(t_f + delay_up_off, t_on + min_hold) |
+| Pull-down on | t_off + delay_down_on - delay_up_off |
+| Pull-down on, after a shorter command | t_f + delay_down_off |
+
+A command shorter than the dead time (min_command) is swallowed as the
+non-overlap cell swallows it: the pull-down lets go for about the command's
+width and the output stays at 0 V. A command just longer holds the pull-up for
+min_hold, as the cell's latched pull-up request does. A command that returns
+before the pull-down is on again brings the pull-up back after delay_up_on -
+min_command, because the cell's pull-down-off timer was not reset.
+
+Between switchings each leg voltage approaches its target exponentially from
+the last switching t_s:
+
+    v(t) = v_end + (v(t_s) - v_end) exp(-(t - t_s) / tau)
+
+(v_end, tau) is (level, tau_up) while the leg's pull-up is on, (0, tau_down)
+while its pull-down is on, and (the other leg's voltage at t_s, tau_float)
+while both are off. tau_float is 48 ns, the element's 1 kohm across 47 pF and a
+1 pF pad, through which a floating leg droops toward the driven one. The
+element sees OUTP - OUTN, so a leg's level and tau_up are those of its pulse
+with the other leg's pull-down on, and its tau_down that of the trailing edge
+with both pull-downs on. The dip of the idle terminal below ground at each
+trailing edge (DR10) is left out.
+
+The model is event-driven. While a leg moves it samples its voltage every
+step_ns on a grid common to both legs, and it stops once within settle_v of its
+target, so a rest costs nothing and the cost of a burst follows its number of
+edges. In tests/test_model.py a pulse-width modulated burst of 32 cycles under
+a Gaussian window, whose narrowest commands are 10 ns, gives every pulse.
+
+The parameters are declared in `model/typical.svh`, the file that the model
+testbench wrote in its tt run of the table below. An instance takes other values from an
+override list of the form `.tau_up_p(2.68),`, as `benches/model_tb.sv` does.
+
+| Parameter | Meaning | tt, leg P |
+|---|---|---|
+| delay_down_off_p, _n | Command rise to pull-down off, ns | 3.360 |
+| delay_up_on_p, _n | Command rise to the start of the rising edge, ns | 8.989 |
+| delay_up_off_p, _n | Command fall to pull-up off, ns | 3.505 |
+| delay_down_on_p, _n | Command fall to the start of the falling edge, ns | 8.384 |
+| min_command_p, _n | Shortest command that turns the pull-up on, ns | 4.870 |
+| min_hold_p, _n | Shortest pull-up time, ns | 3.737 |
+| tau_up_p, _n | Rising-edge time constant, ns | 2.676 |
+| tau_down_p, _n | Falling-edge time constant, ns | 2.639 |
+| level_p, _n | Output with the pull-up on, V | 3.168 |
+| tau_float | Time constant of a floating leg, ns | 48 |
+| step_ns, settle_v | Sample step, ns, and settling band, V | 0.05, 1e-4 |
+
+### Model testbench
+
+The bench model of `signoff/amrix.toml` (benches/model_bench.py) takes the
+parameters from block runs at its corner and compares the model with the
+transistors. It simulates three decks through signoff's header and netlist,
+with the extracted core, and keeps its files in its run folder.
+
+| Deck | Circuit and stimulus | Gives |
+|---|---|---|
+| benches/model_core.sp | amrix_in, amrix_bias and amrix_core, loaded by the pre-drivers and gate capacitors. P, N and P commands of the standard burst, then leg P's commands of 3.5 to 6.5 ns in steps of 0.75 ns | Delays from each pin edge to the middle of each shifter output, on the N command and the second P command, which follow the other leg's command as in the burst. The pull-up request of the narrowest short command that makes one |
+| benches/model_leg.sp | Pre-drivers and bridge into the element, driven by shifter-strength inverters. A positive and then a negative pulse | Each leg's 10 to 90 % rise and fall times, its level and the delays from each pre-driver input to its switch |
+| benches/model.sp | The whole macro with the sequencer co-simulated and the step limiter. PD released at 20 ns, three cycles of the standard burst from 260 ns, IN2 1 ns late | The comparison |
+
+A model delay is the core run's delay to the shifter output plus the leg run's
+delay from the pre-driver input, both at VDDH/2. tau_up and tau_down are the
+edge times over ln 9. A switch that lets go does so at its gate's middle. A
+switch that turns on does so where the exponential that passes the output's
+50 % crossing starts. For the rising edge that is tau_up ln 2 before the
+crossing, and the falling edge starts after the droop since the pull-up let
+go.
+min_command is the dead time between the shifter outputs, held within the
+widths of the two short commands around the first that turns the pull-up on.
+min_hold is that command's pull-up request, moved to switch times, and at
+least one sample step. Leg P's min_hold serves both legs.
+
+The bench then runs the model in Icarus (benches/model_tb.sv) on the edges of
+IN1, IN2 and EN at the pins of the whole-circuit run, and measures both
+waveforms as benches/measure.py measures the burst, over cycles 2 and 3, since
+the first follows the wake-up: HD2, the slowest rise and fall (10 to 90 %) and
+the mean positive and negative widths. It prints the absolute errors
+hd2_error_db, rise_error_pct, fall_error_pct and width_error_pct (the worse
+polarity), the model's own model_rise_ns, model_fall_ns, model_width_ns and
+model_hd2_dbc, and the transistors' figures as circuit_rise_ns,
+circuit_fall_ns, circuit_width_ns and circuit_hd2_dbc. Besides the locked rows
+on the errors, the rows model_own_rise and model_own_fall of
+`signoff/amrix.toml` hold the model's own edges to 12 ns at every corner, so
+that a circuit slip that the model inherits fails a model figure (DR18).
+
+`signoff sim signoff/amrix.toml model --corner CORNER --samples 0` on commit
+2903f05 gave:
+
+| Figure | Limit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| hd2_error_db | at most 3 | 0.003 | 0.054 | 0.013 | 0.053 |
+| rise_error_pct | at most 10 | 0.07 | 0.12 | 0.63 | 0.03 |
+| fall_error_pct | at most 10 | 0.60 | 0.09 | 0.27 | 0.32 |
+| width_error_pct | at most 10 | 0.03 | 0.02 | 0.03 | 0.02 |
+| model_rise_ns (row model_own_rise) | at most 12 | 5.90 | 8.29 | 4.64 | 5.97 |
+| model_fall_ns (row model_own_fall) | at most 12 | 5.80 | 7.90 | 4.74 | 5.62 |
+| model_width_ns | | 113.40 | 112.80 | 114.00 | 112.86 |
+| model_hd2_dbc | | -43.06 | -42.88 | -43.21 | -42.86 |
+| circuit_rise_ns | | 5.90 | 8.28 | 4.61 | 5.98 |
+| circuit_fall_ns | | 5.84 | 7.89 | 4.76 | 5.64 |
+| circuit_hd2_dbc | | -43.06 | -42.83 | -43.22 | -42.91 |
+
+The 1 ns skew of IN2 sets HD2 near -43 dBc at every corner, so the HD2 row
+checks mostly that the model keeps the two legs' delays (DR11).
+
+### Pull-up fault
+
+`tests/faults/pullup_per_finger.patch` enters the bridge pull-up's width per
+finger (10 um with 32 fingers) instead of in total (320 um), so each pull-up
+is 32 times too narrow. Its [[fault]] in `signoff/amrix.toml` expects the row
+model_own_rise to fail. With the patch applied to a copy of commit 2903f05, the
+model testbench (`signoff sim signoff/amrix.toml model --corner CORNER
+--samples 0`) gave the model figures below. The burst rows come from the burst
+testbench (`burst` in place of `model`) on a patched copy of commit d33350f,
+whose circuit and burst testbench are those of 2903f05.
+
+| Figure | Limit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| model_rise_ns (row model_own_rise) | at most 12 | 60.8 | 62.7 | 56.4 | 60.8 |
+| model_fall_ns (row model_own_fall) | at most 12 | 5.13 | 6.87 | 4.32 | 4.86 |
+| rise_error_pct (row model_rise) | at most 10 | 10.5 | 12.5 | 7.3 | 10.4 |
+| circuit_rise_ns | | 67.9 | 71.6 | 60.8 | 67.8 |
+| Burst rise_ns (row rise) | at most 12 | 67.9 | 71.6 | 60.8 | 67.8 |
+| Burst fall_ns (row fall) | at most 12 | 5.14 | 6.86 | 4.29 | 4.85 |
+| Burst pulses (rows function and function_tt) | 16 | 0 | 0 | 0 | 0 |
+
+The model's own rise fails its row at every corner, and so does the
+transistors' rise row. No burst pulse is counted as correct, because the
+narrow pull-up, against the other leg's pull-down and the element, brings the
+pulses of the leg run to only 1.1 V (slow) to 2.3 V (fast), under 80 % of
+VDDH. Its rise is not exponential and does not settle within the pulse, so the
+model's rise also misses the model_rise row except at fast. At fast the
+exponential starts 0.36 ns after the shortest pull-up request lets go, so the
+bench takes min_hold as one sample step there and says so.
+
 ## Ports
 
 | Port | Domain | Direction | Description |
@@ -238,11 +392,12 @@ not part of CI.
 |---|---|
 | cells | One SPICE subcircuit a block. amrix_core and amrix are the levels above the leaf cells. amrix_seqwrap holds the sequencer's co-simulation, clock gate and output buffers. |
 | rtl | The wake-up sequencer in SystemVerilog. |
-| benches | The testbenches of the whole macro (burst, wake, power, refresh) and the core, the measurement code, the accuracy check and the generator of the burst's step limiter. |
+| model | The real-number model of the macro and its typical parameters. |
+| benches | The testbenches of the whole macro (burst, wake, power, refresh) and the core, the model testbench with its decks, the measurement code, the accuracy check and the generator of the burst's step limiter. |
 | benches/blocks | Block testbenches, run at each corner by `make blocks`. |
 | signoff | The sign-off configuration, the copy of the locked limits and the open items. |
 | layout | The KLayout script that draws amrix_core from the kit's PCells, and the one that plots it. |
-| tests | Tests of the measurement code and the accuracy check, with their inputs in tests/cases, and the planted faults. |
+| tests | Tests of the measurement code, the accuracy check and the model, with their inputs in tests/cases, and the planted faults. |
 | doc | The design review table and the notes on design failures. |
 | runs | Recorded results. |
 
@@ -253,6 +408,15 @@ function and mismatch rows, whose sample count is fixed, four wake runs, four
 refresh runs and two power runs. The core's configuration adds the 120 short
 runs of its row, and DRC, LVS and extraction. No row uses the block testbenches,
 so they are not in CI.
+
+The model testbench runs once at each corner and again at each corner for the
+pull-up fault, eight runs in all, each running its three decks one after the
+other. On commit 2903f05, two runs at once with other simulations on the
+machine, a run took 88 to 102 s at the four corners (core run 33 to 43 s, leg
+run 1 s, whole-circuit run 52 to 58 s), and 96 to 117 s with the fault. The
+core run costs as much as it does because the extracted core alone has 1,856
+circuit equations: its tt deck with ngspice's `rusage` added took 3,554
+accepted time points and 16,879 iterations.
 
 A burst run spends its time points where the circuit switches, not along its
 length. In a tt burst run at the options below (tt nominal, `signoff sim` with
