@@ -62,7 +62,7 @@ def subcircuits(netlist):
     return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist)}
 
 
-def flat_lines(path, library, links, folder):
+def flat_lines(path, library, links):
     """The file's lines with every .include inlined, less the subcircuits that the netlist holds. A file named as
     $ROOT/... is linked into the run folder under a lower-case name, because ngspice lowers the case of sim_args."""
     lines, skipping = [], False
@@ -80,7 +80,7 @@ def flat_lines(path, library, links, folder):
             included = (Path(path).parent / words[1].strip("'\"")).resolve()
             if not included.is_file():
                 raise BenchError(f"{path} includes {included}, which does not exist")
-            lines += flat_lines(included, library, links, folder)
+            lines += flat_lines(included, library, links)
             continue
         for match in re.finditer(r"\$ROOT/([^\"'\s\]]+)", line):
             target = ROOT / match.group(1)
@@ -98,7 +98,7 @@ def corner_deck(path, header_path, netlist_path, folder):
     header, netlist = Path(header_path).read_text(), Path(netlist_path).read_text()
     given = header_parameters(header)
     links = {}
-    lines = flat_lines(path, subcircuits(netlist), links, folder)
+    lines = flat_lines(path, subcircuits(netlist), links)
     body = []
     for line in lines[1:]:
         if line.lower().startswith(".param"):
