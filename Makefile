@@ -1,4 +1,4 @@
-.PHONY: all rtl seq-netlist lint test check blocks mismatch crossed burst gaussian accuracy layout layout-png clean
+.PHONY: all rtl seq-netlist lint test check blocks mismatch crossed burst gaussian accuracy layout layout-png datasheet clean
 
 all: rtl seq-netlist
 
@@ -79,6 +79,12 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT) -r layout/plot.py -rd gds=build/layout/amrix_core.gds -rd png=doc/amrix_core.png
+
+# the datasheet's electrical table and plots from the folder of one whole signoff run
+RUN ?= build/signoff/amrix
+datasheet:
+	python3 doc/datasheet_table.py $(RUN)/spec/values.csv --run "$(RUN_NAME)"
+	python3 doc/plots.py $(RUN) --gaussian runs/gaussian.txt
 
 clean:
 	rm -rf build/rtl build/seq build/layout

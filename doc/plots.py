@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Draws the datasheet's plots from the run folder of one `signoff run signoff/amrix.toml`.
 
-    python3 doc/plots.py build/signoff/amrix [--gaussian build/gaussian/model.dat]
+    python3 doc/plots.py build/signoff/amrix [--gaussian runs/gaussian.txt]
 
 Writes doc/burst.png (the standard burst at tt, nominal) and doc/mismatch.png (HD2 and width
-difference of every mismatch sample at each corner), and doc/gaussian.png when a Gaussian burst
-of the model is given. Each plot names the run folder that it was drawn from.
+difference of every mismatch sample at each corner), and doc/gaussian.png (command and pulse
+widths of the Gaussian bursts of `make gaussian`) when its record is given. Each plot names the
+run or record that it was drawn from.
 """
 import argparse
 import re
@@ -69,23 +70,28 @@ def samples(run, corner, name):
     return np.array(values)
 
 
-def burst(run, target):
-    wave = columns(Path(run, "spec", "burst", "tt", "burst.dat"))
+def waveform(wave, inputs, title, target):
+    """Inputs above, the voltage across the element below, against time in us."""
     time_us = wave["time"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.5), sharex=True,
                                          gridspec_kw={"height_ratios": [1, 2]})
-    top.plot(time_us, wave["in1"], label="IN1")
-    top.plot(time_us, wave["in2"], label="IN2")
-    top.plot(time_us, wave["en"], label="EN", linestyle="--")
+    for name, style in inputs:
+        top.plot(time_us, wave[name], label=name.upper(), linestyle=style, linewidth=0.8)
     top.set_ylabel("V")
-    top.legend(loc="upper right", ncol=3, fontsize=8)
+    top.legend(loc="upper right", ncol=len(inputs), fontsize=8)
     bottom.plot(time_us, wave["outp"] - wave["outn"], color="black", linewidth=0.8)
     bottom.set_ylabel("OUTP - OUTN, V")
     bottom.set_xlabel("time, us")
-    top.set_title(f"Standard burst and bad input, tt nominal ({run})", fontsize=9)
+    top.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=110)
     plt.close(figure)
+
+
+def burst(run, target):
+    wave = columns(Path(run, "spec", "burst", "tt", "burst.dat"))
+    waveform(wave, (("in1", "-"), ("in2", "-"), ("en", "--")),
+             f"Standard burst and bad input, tt nominal ({run})", target)
 
 
 def mismatch(run, target):
@@ -112,21 +118,45 @@ def mismatch(run, target):
     plt.close(figure)
 
 
+def commands(path):
+    """The command lines of a Gaussian-burst record: input, rise in ns, command and pulse widths, result."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] != ["gaussian"]:
+            continue
+        if len(words) != 8 or words[1] not in ("in1", "in2") or words[7] not in ("pass", "fail"):
+            raise PlotError(f"{path}: unread command line '{line}'")
+        try:
+            rise, width, _, pulse, _ = (float(word) for word in words[2:7])
+        except ValueError:
+            raise PlotError(f"{path}: unread command line '{line}'") from None
+        found.append((words[1], rise, width, pulse, words[7]))
+    if not found:
+        raise PlotError(f"{path} holds no command")
+    return found
+
+
 def gaussian(path, target):
-    wave = columns(path)
-    for name in ("time", "in1", "in2", "outp", "outn"):
-        if name not in wave:
-            raise PlotError(f"{path} has no column {name}")
-    time_us = wave["time"] * 1e6
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4), sharex=True)
-    top.plot(time_us, wave["in1"], label="IN1", linewidth=0.7)
-    top.plot(time_us, wave["in2"], label="IN2", linewidth=0.7)
-    top.legend(loc="upper right", ncol=2, fontsize=8)
-    top.set_ylabel("V")
-    bottom.plot(time_us, wave["outp"] - wave["outn"], color="black", linewidth=0.7)
-    bottom.set_ylabel("OUTP - OUTN, V")
-    bottom.set_xlabel("time, us")
-    top.set_title(f"Gaussian burst through the sequencer and the model ({path})", fontsize=9)
+    found = commands(path)
+    figure, axis = plt.subplots(figsize=(8, 3.5))
+    for result, marker in (("pass", "o"), ("fail", "x")):
+        chosen = [entry for entry in found if entry[4] == result]
+        if not chosen:
+            continue
+        sign = np.array([1.0 if entry[0] == "in1" else -1.0 for entry in chosen])
+        rise_us = np.array([entry[1] for entry in chosen]) * 1e-3
+        axis.scatter(rise_us, sign * np.array([entry[2] for entry in chosen]), s=6, marker=marker,
+                     label=f"command width ({result})")
+        axis.scatter(rise_us, sign * np.array([entry[3] for entry in chosen]), s=6, marker=marker,
+                     label=f"pulse width ({result})")
+    axis.set_xlabel("command start, us")
+    axis.set_ylabel("width, ns (IN2 negative)")
+    axis.legend(loc="upper right", fontsize=8)
+    axis.set_title(f"Gaussian bursts through the sequencer and the model ({path})", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=110)
     plt.close(figure)

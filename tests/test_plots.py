@@ -32,3 +32,25 @@ def test_samples_in_sample_order(tmp_path):
         plots.samples(tmp_path, "tt", "width_diff_ns")
     with pytest.raises(plots.PlotError):
         plots.samples(tmp_path, "slow", "hd2_dbc")
+
+
+def test_gaussian_commands(tmp_path):
+    record = tmp_path / "gaussian.txt"
+    record.write_text("header line\n"
+                      "gaussian in1    589.286   10.0  17.857    9.500  2.625 pass\n"
+                      "gaussian in2    732.143   30.0  17.857   29.100  3.100 fail\n")
+    assert plots.commands(record) == [("in1", 589.286, 10.0, 9.5, "pass"), ("in2", 732.143, 30.0, 29.1, "fail")]
+
+
+@pytest.mark.parametrize("line", [
+    "gaussian in3    589.286   10.0  17.857    9.500  2.625 pass",
+    "gaussian in1    589.286   ten   17.857    9.500  2.625 pass",
+    "gaussian in1    589.286   10.0  17.857    9.500  2.625",
+])
+def test_garbled_gaussian_record_fails(tmp_path, line):
+    record = tmp_path / "gaussian.txt"
+    record.write_text(line + "\n")
+    with pytest.raises(plots.PlotError):
+        plots.commands(record)
+    with pytest.raises(plots.PlotError):
+        plots.commands(tmp_path / "none.txt")
