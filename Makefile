@@ -82,6 +82,7 @@ layout-png: layout
 
 # the datasheet's electrical table and plots from the folder of one whole signoff run
 RUN ?= build/signoff/amrix
+RUN_NAME ?= signoff run signoff/amrix.toml, folder $(RUN)
 datasheet:
 	python3 doc/datasheet_table.py $(RUN)/spec/values.csv --run "$(RUN_NAME)"
 	python3 doc/plots.py $(RUN) --gaussian runs/gaussian.txt
