@@ -198,6 +198,17 @@ Catchers unmapped by the stock flow
    catchers to sg13g2_sdfbbp_1 with its scan enable tied low, the others to
    sg13g2_dfrbpq_1. The RTL was not changed.
 
+Least gap between bursts two clocks longer than planned
+   The logic testbench's sweep of a second command across the after-burst
+   refresh showed that a command starting 15.5 to 19 clocks after the last one
+   ended is shut out: EN falls 15 clocks after the last command, and a command
+   already high when EN comes back 19 clocks after it gives no pulse, as the
+   input gates are meant to do. A 0.4 T command starting 13.5 to 15 clocks
+   after is cut by the refresh. The plan's least gap of 18 clocks (640 ns) is
+   therefore too short, and the datasheet gives 20 clocks (714 ns). The
+   sequencer was not changed (``signoff sim signoff/amrix.toml logic`` on
+   commit 488f5bf, the testbench run with +list).
+
 Benches and measurement
 -----------------------
 
@@ -255,6 +266,16 @@ Leg-to-leg width spread under mismatch
    corner (``signoff run signoff/amrix_core.toml`` on commit 57093dc), and the
    whole macro's width difference within -0.17 to 0.20 ns (CI run of commit
    3688084).
+
+Model testbench stopped under the pull-up fault
+   With the bridge pull-up 32 times too narrow, the model testbench at fast
+   computed a negative shortest pull-up time: the slow rising edge's
+   exponential starts 0.36 ns after the shortest pull-up request lets go, and
+   the model refused the parameter. The testbench now takes one sample step as
+   the shortest pull-up time there and says so in its log, so the fault shows
+   as the model's own rise of 56.4 ns against its 12 ns row rather than as a
+   stop (``signoff sim signoff/amrix.toml model --corner fast`` on a patched
+   copy of commit 2903f05).
 
 Runs that stopped with 'timestep too small'
    In the sign-off run of commit 8d4c9e1, 25 of the 120 mismatch burst runs
