@@ -106,7 +106,7 @@ built is also listed in ``signoff/pending``.
      - minor
      - The burst bench prints vout_min_v. Guard rings around the bridge devices.
        The datasheet states the stress.
-     - burst bench (vout_min_v). The datasheet is pending.
+     - burst bench (vout_min_v); doc/datasheet.rst, Stresses.
    * - DR11
      - A 1 ns skew of IN2 sets HD2 almost alone, so the model rows hardly test
        the model.
@@ -136,7 +136,7 @@ built is also listed in ``signoff/pending``.
      - minor
      - The presets hold the latches in power-down. IBIAS must be present before
        PD is released.
-     - wake bench (quiet_mv); the datasheet is pending.
+     - wake bench (quiet_mv); doc/datasheet.rst, Power-down and wake-up.
    * - DR16
      - EN is asynchronous to IN1 and IN2, so a gate latch can go metastable.
      - minor
@@ -163,10 +163,11 @@ built is also listed in ``signoff/pending``.
      - ``make accuracy`` (runs/accuracy.txt, eight samples at tt and fast
        against a fine run: the width difference meets the 20 ps rule, each
        leg's edge times do not); no burst, wake, refresh or power run stopped
-       in the CI run of commit 3688084, and the core's runs, two of which
-       stopped there at loosened tolerances, ran through at their tight ones
-       on commit 57093dc; README, section Run time, where the CI time of
-       85 minutes is over the 60 budgeted.
+       in the CI run of commit 3688084; the core testbench holds the same step
+       limiter since commit c59a81d, and its 124 runs at the burst's
+       tolerances ran through with the skew within 13 ps of the fine run;
+       README, section Run time, where the CI time is over the 60 minutes
+       budgeted.
    * - DR18
      - The planted edge fault (a pull-up at half width) barely failed and moved
        no model figure.
@@ -187,8 +188,8 @@ built is also listed in ``signoff/pending``.
        logic bench, whose Gaussian burst has 10 ns tails and every command
        centred between two clock edges (logic_bench); ``make gaussian``
        (runs/gaussian.txt). The logic bench's sweep puts the least gap between
-       bursts at 20 clocks (714 ns), not 18. The datasheet is not written yet
-       and is listed in ``signoff/pending``.
+       bursts at 20 clocks (714 ns), not 18, and doc/datasheet.rst (Operating
+       conditions) gives 20 clocks and the 10 ns least command width.
    * - DR20
      - Listing the drawn core in place of amrix_nov and amrix_ls removed the
        cells that the non-overlap and shifter block benches and the model bench
