@@ -85,7 +85,7 @@ RUN ?= build/signoff/amrix
 RUN_NAME ?= signoff run signoff/amrix.toml, folder $(RUN)
 datasheet:
 	python3 doc/datasheet_table.py $(RUN)/spec/values.csv --run "$(RUN_NAME)"
-	python3 doc/plots.py $(RUN) --gaussian runs/gaussian.txt
+	python3 doc/plots.py $(RUN) --gaussian runs/gaussian.txt --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build/rtl build/seq build/layout

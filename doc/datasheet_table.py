@@ -118,7 +118,9 @@ def render(values_path, rows, run):
     rule = " ".join("=" * width for width in widths)
     lines = [BEGIN, f".. from {run}", "", rule,
              " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += [" ".join((cell or "n/a").ljust(width) for cell, width in zip(line, widths)).rstrip() for line in body]
+    # a blank unit is left blank; a corner at which a row is not judged reads n/a
+    lines += [" ".join((cell or ("" if column == 1 else "n/a")).ljust(width)
+                       for column, (cell, width) in enumerate(zip(line, widths))).rstrip() for line in body]
     return lines + [rule, "", END]
 
 

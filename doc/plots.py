@@ -88,13 +88,13 @@ def waveform(wave, inputs, title, target):
     plt.close(figure)
 
 
-def burst(run, target):
+def burst(run, target, name=None):
     wave = columns(Path(run, "spec", "burst", "tt", "burst.dat"))
     waveform(wave, (("in1", "-"), ("in2", "-"), ("en", "--")),
-             f"Standard burst and bad input, tt nominal ({run})", target)
+             f"Standard burst and bad input, tt nominal ({name or run})", target)
 
 
-def mismatch(run, target):
+def mismatch(run, target, name=None):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.5))
     for index, corner in enumerate(CORNERS):
         hd2 = samples(run, corner, "hd2_dbc")
@@ -112,7 +112,7 @@ def mismatch(run, target):
     for axis, label in ((left, "HD2, dBc"), (right, "width difference, ns")):
         axis.set_xticks(range(len(CORNERS)), CORNERS)
         axis.set_ylabel(label)
-    figure.suptitle(f"30 mismatch samples a corner, bars at mean + 3 sigma ({run})", fontsize=9)
+    figure.suptitle(f"30 mismatch samples a corner, bars at mean + 3 sigma ({name or run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=110)
     plt.close(figure)
@@ -167,10 +167,11 @@ def main(argv=None):
     parser.add_argument("run")
     parser.add_argument("--gaussian")
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent))
+    parser.add_argument("--name", help="the run's name in the titles, its folder by default")
     arguments = parser.parse_args(argv)
     try:
-        burst(arguments.run, Path(arguments.out, "burst.png"))
-        mismatch(arguments.run, Path(arguments.out, "mismatch.png"))
+        burst(arguments.run, Path(arguments.out, "burst.png"), arguments.name)
+        mismatch(arguments.run, Path(arguments.out, "mismatch.png"), arguments.name)
         if arguments.gaussian:
             gaussian(arguments.gaussian, Path(arguments.out, "gaussian.png"))
     except PlotError as error:

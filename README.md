@@ -17,6 +17,13 @@ ratio of each leg makes the leading and trailing edges equal, and the set to
 reset coupling-capacitor ratio of each shifter makes its rising and falling
 delays equal.
 
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions,
+electrical figures per corner, power-down and wake-up timing, stresses, the
+real-number model and the core's layout. The views of the design are the SPICE
+subcircuits in cells/, the sequencer's SystemVerilog in rtl/ with its routed
+block from the stock OpenROAD flow (flow/), the real-number model in model/,
+and the drawn core (layout/).
+
 ## Block diagram
 
 ```
@@ -32,67 +39,60 @@ delays equal.
 
 ## Results
 
-The figures below, but for the wake-up rows, are from one CI run (`.ci/run` with
-an empty HOME) of commit f70b60b in a clean clone, report
-build/signoff/amrix/report.json of that run, whose table and values are copied
-into runs/signoff-table.md and runs/signoff-values.csv. Every bench of
-`signoff/amrix.toml` simulates the drawn and extracted core (amrix_core, with its
-wiring capacitance) together with the schematics of the other blocks, which carry
-estimated wire loads; the sequencer is co-simulated from its SystemVerilog.
-signoff's table calls these netlists "schematic", since most blocks are. Nominal
-figures are the plain run at each corner; the mismatch rows take 30 fixed-seed
-samples at each corner. Every row that is not met is listed, with its reason, in
-`signoff/pending`.
+The figures below are from one CI run (`.ci/run` with an empty HOME, CI=true) of
+commit 80bacde in a clean clone, whose last lines were `SIGNOFF PASS amrix` and
+`SIGNOFF PASS amrix_core`. Its table and values (report build/signoff/amrix of
+that run) are copied into runs/signoff-table.md and runs/signoff-values.csv, and
+the datasheet's electrical table and plots (doc/datasheet.rst) are made from the
+same run. Every transistor bench of `signoff/amrix.toml` simulates the drawn and
+extracted core (amrix_core, with its wiring capacitance) together with the
+schematics of the other blocks, which carry estimated wire loads. The sequencer
+is co-simulated from its SystemVerilog, except in the power testbench, which
+simulates it synthesised to kit cells. signoff's table calls these netlists
+"schematic", since most blocks are. Nominal figures are the plain run at each
+corner; the mismatch rows take 30 fixed-seed samples at each corner. The model
+rows compare the real-number model with the same transistor circuit. Nothing is
+open in `signoff/pending`.
 
-| Row | Limit | tt | slow | fast | slow_cold | Status |
+| Row | Limit | tt | slow | fast | slow_cold | View |
 |---|---|---|---|---|---|---|
-| Correct pulses (function, function_tt) | 16 | 16 | 16 | 16 | 16 | met |
-| Rise time, ns | at most 12 | 5.91 | 8.28 | 4.58 | 5.97 | met |
-| Fall time, ns | at most 12 | 5.84 | 7.89 | 4.76 | 5.64 | met |
-| HD2 nominal, dBc | | -98.0 | -96.3 | -100.7 | -101.9 | for information |
-| HD2 mean + 3 sigma, dBc (hd2, hd2_stretch) | at most -40 (stretch -46) | -56.2 | -54.1 | -59.3 | -58.4 | met, stretch met |
-| SRDP mean + 3 sigma, % | at most 15 | 1.8 | 5.4 | 4.2 | 6.9 | met |
-| Width difference mean +/- 3 sigma, ns | within 1 | -0.17 to 0.16 | -0.22 to 0.19 | -0.15 to 0.15 | -0.17 to 0.17 | met |
-| Least gap between a leg's switches over 30 samples, ns | at least 0 | 3.19 | 3.14 | 3.48 | 2.90 | met |
-| Wake-up to first valid pulse, ns | at most 500 | 332.5 | 335.5 | 330.9 | 333.3 | met (bf996cd, below) |
-| Output excursion in power-down and wake-up, mV | at most 50 | 2e-5 | 0.0043 | 2e-5 | 7e-6 | met (bf996cd, below) |
-| Enabled idle current, uA | at most 60 | 37.1 | | | | met |
-| Power-down current at 85 C, uA | at most 2 | | | 1.27 | | met |
-| Least gap with commands across the refresh, ns | at least 0 | 4.09 | 4.03 | 4.28 | 3.63 | met |
-| Unexpected excursions across the refresh | 0 | 0 | 0 | 0 | 0 | met |
-| Lowest output voltage (vout_min_v, nominal), V | | -0.84 | -0.72 | -0.96 | -0.91 | for information |
+| Correct pulses (function, function_tt) | 16 | 16 | 16 | 16 | 16 | extracted core |
+| Rise time, ns | at most 12 | 5.91 | 8.28 | 4.58 | 5.97 | extracted core |
+| Fall time, ns | at most 12 | 5.84 | 7.89 | 4.76 | 5.64 | extracted core |
+| HD2 nominal, dBc | | -98.0 | -96.3 | -100.7 | -101.9 | extracted core, for information |
+| HD2 mean + 3 sigma, dBc (hd2, hd2_stretch) | at most -40 (stretch -46) | -56.2 | -54.1 | -59.3 | -58.4 | extracted core |
+| SRDP mean + 3 sigma, % | at most 15 | 1.8 | 5.4 | 4.2 | 6.9 | extracted core |
+| Width difference mean +/- 3 sigma, ns | within 1 | -0.17 to 0.16 | -0.22 to 0.19 | -0.15 to 0.15 | -0.17 to 0.17 | extracted core |
+| Least gap between a leg's switches over 30 samples, ns | at least 0 | 3.19 | 3.13 | 3.48 | 2.90 | extracted core |
+| Wake-up to first valid pulse, ns | at most 500 | 332.5 | 335.5 | 330.9 | 333.3 | extracted core |
+| Output excursion in power-down and wake-up, mV | at most 50 | 2e-5 | 0.0043 | 2e-5 | 7e-6 | extracted core |
+| Enabled idle current, uA | at most 60 | 49.3 | | | | extracted core, sequencer in kit cells |
+| Power-down current at 85 C, uA | at most 2 | | | 1.83 | | extracted core, sequencer in kit cells |
+| Least gap with commands across the refresh, ns | at least 0 | 4.09 | 4.03 | 4.27 | 3.63 | extracted core |
+| Unexpected excursions across the refresh | 0 | 0 | 0 | 0 | 0 | extracted core |
+| Model HD2 error, dB | at most 3 | 0.003 | 0.054 | 0.013 | 0.054 | model against extracted core |
+| Model rise error, % | at most 10 | 0.07 | 0.12 | 0.63 | 0.03 | model against extracted core |
+| Model fall error, % | at most 10 | 0.60 | 0.09 | 0.27 | 0.32 | model against extracted core |
+| Model width error, % | at most 10 | 0.03 | 0.02 | 0.03 | 0.02 | model against extracted core |
+| Model's own rise and fall, ns (model_own_rise, model_own_fall) | at most 12 | 5.90, 5.80 | 8.29, 7.90 | 4.64, 4.74 | 5.97, 5.62 | model |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | model, Icarus |
+| Routed sequencer violations; setup and hold slack, ns | 0; at least 0 | 0; 27.6 and 0.119 | | | | routed, slow and fast Liberty |
+| Lowest output voltage (vout_min_v, nominal), V | | -0.84 | -0.72 | -0.96 | -0.91 | extracted core, for information |
 
 HD2 and the width difference meet their limits with margin at every corner, and
 HD2 its -46 dBc stretch by 8.1 dB at the worst corner (slow). Without mismatch
 the legs match below the simulation's own error. No two switches of a leg were
 on together in any of the 124 burst runs, the least gap being 2.90 ns (slow_cold
-sample 16), and none of those runs stopped.
+sample 16), and no run of either configuration stopped. The mismatch and burst
+figures equal those of the CI run of commit f70b60b, whose circuit is the same.
+The power-down current has 0.17 uA to spare with the sequencer's flip-flops at
+transistor level.
 
-In that CI run the wake testbench stopped with 'timestep too small' at slow
-(299.9 ns, as PD fell) and at fast (2.600 us, 4.6 ns after an IN1 edge began), so the
-wake and quiet rows gave no figure and the run failed. The CI run of commit
-9b75dd9 also failed in its spec check; only its last lines were seen here, and
-they do not name the row. The
-options had been loosened to xtrtol=10 after the CI run of commit 3688084, whose
-wake runs passed, and the wake testbench had no step limiter (Design failures,
-Wake runs that stopped after the options were loosened). It now holds the burst
-testbench's limiter over its own sources. The wake rows of the table are from
-`signoff sim signoff/amrix.toml wake --corner CORNER --samples 0` at each corner
-on commit bf996cd, four runs at once, none of which stopped; the rest of CI was
-not rerun after that change, which touches only the wake testbench. The CI run was stopped
-after the amrix configuration; the core's configuration ran on its own (Matched
-core). In that run the idle and power-down currents left out the sequencer's
-own flip-flops, because d_cosim draws no supply current. The power testbench
-now simulates the synthesised sequencer at transistor level (Sequencer), which
-adds 12.2 uA to the idle current at tt and 0.56 uA to the power-down current at
-fast and 85 C.
-
-The planted fault of `signoff/amrix.toml` (tests/faults/bias_pd_switch.patch)
-leaves the power-down switch of the IBIAS input out of amrix_bias, so the bench's
-reference current flows on in power-down. On a patched copy of commit 7f0339e,
-pd_current gave 12.04 uA at fast and 85 C against its 2 uA limit, both in
-`signoff sim` and in the fault check of `signoff run --only faults`, which was
-stopped after that run.
+The four planted faults were each caught in that run: the pull-up entered per
+finger failed model_own_rise, the power-down switch left out of amrix_bias
+failed pd_current, EN raised before the settle count failed logic_bench (faults
+of `signoff/amrix.toml`, 188 s), and the set capacitor drawn a unit short failed
+LVS (`signoff/amrix_core.toml`, 4 s).
 
 ## Matched core
 
@@ -496,8 +496,10 @@ Run the tests, the measurement tests and then the whole sign-off:
 (`make seq-netlist`) and the core's layout first. The sequencer's flow alone runs
 with `flow/run.sh WORK`, in a folder WORK outside the tracked files.
 
-`make check` ends with the last line of `signoff run signoff/amrix.toml`. Only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+`make check` runs both configurations at once and then prints each one's log
+whole, `signoff/amrix.toml` first, so its output ends with the last line of
+`signoff run signoff/amrix_core.toml`. Only a last line of SIGNOFF PASS is
+signed off, for each configuration. SIGNOFF OPEN means that everything that
 failed is in `signoff/pending`, the list of open items, which CI prints.
 `make blocks` runs every block testbench at every corner and records the figures
 in `runs/blocks.txt`; `make crossed` runs them once at each crossing of process,
@@ -552,10 +554,31 @@ not part of CI.
 | signoff | The sign-off configuration, the copy of the locked limits and the open items. |
 | layout | The KLayout script that draws amrix_core from the kit's PCells, and the one that plots it. |
 | tests | Tests of the measurement code, the accuracy check, the flow's figures and the model, with their inputs in tests/cases, and the planted faults. |
-| doc | The design review table and the notes on design failures. |
+| doc | The datasheet and its plots with the scripts that make them from a signoff run (`make datasheet`), the design review table and the notes on design failures. |
 | runs | Recorded results. |
 
 ## Run time
+
+CI (`.ci/run` with an empty HOME and CI=true, in a clean clone of commit
+80bacde, on this 8-core machine with nothing else running) took 45 min 10 s of
+wall time, 2,709 s of it in `make check`, and 334 min of CPU time (332 min 56 s
+user, 1 min 15 s system). Both configurations ran at once. Summed from each
+run's deck to its last file, the 124 burst runs took 301 of the about 388 run
+minutes (78 %), 146 s each on average and 334 s at most; the core's 120 runs
+took 54 minutes (27 s each, sharing the cores with the burst runs), and the
+wake, refresh, power, model and flow runs about 25 minutes. The faults of
+`signoff/amrix.toml` took 188 s after its spec check, the power-down fault's
+power run being the longest. The build, the layout and the tests took about a
+minute. That meets the 60 minutes budgeted, and is just over the 45 aimed at.
+
+The burst testbench, its options and the circuit are those of the CI run of
+commit f70b60b, whose burst runs took 355 to 520 s each, and the CI run of
+commit 4b06ca6 on the CI machine took 7,174 s. The halving comes from the
+machine, which ran faster on this day, more than from the changes of this
+commit: the core's configuration at the burst's tolerances (below) saved about
+40 CPU minutes, and running both configurations at once lets the core's runs
+fill the cores. On a day as slow as that of commit f70b60b the same work would
+take well over 60 minutes.
 
 Almost all of a CI run is burst-length simulation: the 124 burst runs of the
 function and mismatch rows, whose sample count is fixed, four wake runs, four
@@ -757,7 +780,7 @@ nominal burst deck of that run and the same deck on the circuit of commit
 9b75dd9, run side by side with ngspice's `rusage`, took 73,083 and 72,265
 iterations (387 and 372 s), 1 % apart. The machine ran slower on that day than
 on the day of the CI run of commit 3688084, in which a burst run took 287 s on
-average. CI within 60 minutes is not met. The attempts so far, each above:
+average. CI within 60 minutes was not met on that day. The attempts until then, each above:
 xtrtol=7 (half the time points), the step limiter in place of the comb (no
 gain), a clock without breakpoints (a stop), a looser vntol or reltol (under 3
 %, or a stop), and xtrtol=10 (13 % of the iterations). The step limiter in the
