@@ -11,17 +11,18 @@ module amrix_model #(
 
     // input gates and return-to-zero decode
     // A gate opens only while its input is low, so a command already high when EN rises
-    // waits for the next one. EN falling clears both gates at once.
+    // waits for the next one. EN falling clears both gates at once, and an unknown EN or
+    // input keeps them closed, so the outputs stay at zero rather than follow an X.
     logic gate_p = 1'b0, gate_n = 1'b0;
     logic command [2];
 
     always @(en or in1)
-        if (!en) gate_p = 1'b0;
-        else if (!in1) gate_p = 1'b1;
+        if (en !== 1'b1) gate_p = 1'b0;
+        else if (in1 === 1'b0) gate_p = 1'b1;
 
     always @(en or in2)
-        if (!en) gate_n = 1'b0;
-        else if (!in2) gate_n = 1'b1;
+        if (en !== 1'b1) gate_n = 1'b0;
+        else if (in2 === 1'b0) gate_n = 1'b1;
 
     always @* begin
         command[0] = in1 === 1'b1 && in2 !== 1'b1 && gate_p;
