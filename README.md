@@ -212,11 +212,12 @@ burst and raises PD again 20 ns into a pulse. Each nanosecond from 2 ns to 3 us
 it counts as unknown_outputs every x or z on EN or LSET and every model output
 that is not a number.
 
-`signoff sim signoff/amrix.toml logic --corner tt --samples 0` on commit 488f5bf
-gave failures = 0 and unknown_outputs = 0 in 6.3 s, of which the compiles and
-runs of the two testbenches took 5.4 s. The testbench simulates 72.3 us with
-156 commands. 127 passed whole, 5 were cut by EN falling at a refresh or at PD,
-24 were shut out by a closed gate, and the steady width offset was -0.921 ns.
+`signoff sim signoff/amrix.toml logic --corner tt --samples 0` on commit 8da1ca4
+gave failures = 0 and unknown_outputs = 0 (commit 488f5bf took 6.3 s, of which
+the compiles and runs of the two testbenches took 5.4 s). The testbench
+simulates 72.3 us with 156 commands. 127 passed whole, 5 were cut by EN falling
+at a refresh or at PD, 24 were shut out by a closed gate, and the steady width
+offset was -0.889 ns.
 The same testbench run with +list prints the sweep, which sets the least gap
 between bursts:
 
@@ -240,8 +241,8 @@ prediction at both releases, and EN rising 35.7 ns after LSET fell at both.
 `make gaussian` runs two 128-cycle Gaussian bursts through the sequencer and the
 model, one with every command centred halfway between two clock edges and one
 with every command centred on an edge, and writes every command with its
-verdict into `runs/gaussian.txt`. On commit 488f5bf all 512 commands passed,
-16 of them 10 ns and 8 of them 30 ns wide, in 11.7 s.
+verdict into `runs/gaussian.txt`. On commit 8da1ca4 all 512 commands passed,
+16 of them 10 ns and 8 of them 30 ns wide, in 7.5 s.
 
 ## Sequencer
 
