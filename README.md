@@ -571,6 +571,10 @@ wake, refresh, power, model and flow runs about 25 minutes. The faults of
 `signoff/amrix.toml` took 188 s after its spec check, the power-down fault's
 power run being the longest. The build, the layout and the tests took about a
 minute. That meets the 60 minutes budgeted, and is just over the 45 aimed at.
+The clean-clone CI run of commit 494d1c9, whose circuit and testbenches are
+those of 80bacde, took 46 min 10 s (make check 2,768 s) with 335 min of CPU
+time, while `make mismatch` ran at the lowest priority beside it, and gave the
+same values and SIGNOFF PASS for both configurations.
 
 The burst testbench, its options and the circuit are those of the CI run of
 commit f70b60b, whose burst runs took 355 to 520 s each, and the CI run of
