@@ -522,13 +522,16 @@ testbenches that compare the two legs' copies of a block on one bias (input,
 nov, ls, drv, leg) with 30 fixed-seed mismatch samples at every corner, and
 records the mean and sigma of each leg-to-leg skew in `runs/mismatch.txt`
 (CORNER=tt runs one corner). Each record names the commit whose files it ran.
-`runs/mismatch.txt` holds tt only for the present circuit (`CORNER=tt CORES=8
-make mismatch` on commit aad7cc5): two non-overlap cells on one bias differ by
-0.021 and 0.025 ns (one sigma) on the leading and trailing edges, a shifter by
-0.008 and 0.013 ns, the input stage by 0.013 and 0.006 ns, the pre-drivers by
-0.005 ns and the legs by 0.014 and 0.008 ns. The other corners were not run for
-lack of time; the drawn core's leg-to-leg row covers them (section Matched
-core). These configurations are outside signoff/, so CI does not run them. `make
+`runs/mismatch.txt` holds every corner for the present circuit (`CORES=8 make
+mismatch` on commit 494d1c9, with the input block rerun alone after 8 of its
+runs exceeded signoff's 30-minute time-out beside a CI run; the record says
+so). Two non-overlap cells on one bias differ by 0.020 to 0.024 ns (one sigma)
+on the leading edge and 0.021 to 0.029 ns on the trailing edge over the four
+corners, a shifter by 0.006 to 0.019 ns, the input stage by 0.006 to 0.015 ns,
+the pre-drivers by 0.004 to 0.007 ns and the legs by 0.005 to 0.022 ns. The
+non-overlap cells remain the largest share, at 0.097 to 0.107 ns for 3 sigma
+of both edges, and the drawn core's leg-to-leg row holds the whole core to
+0.29 ns (section Matched core). These configurations are outside signoff/, so CI does not run them. `make
 mismatch` uses 3 cores unless CORES is set.
 
 `make accuracy` checks the simulator options of `signoff/amrix.toml` against a
