@@ -529,7 +529,7 @@ so). Two non-overlap cells on one bias differ by 0.020 to 0.024 ns (one sigma)
 on the leading edge and 0.021 to 0.029 ns on the trailing edge over the four
 corners, a shifter by 0.006 to 0.019 ns, the input stage by 0.006 to 0.015 ns,
 the pre-drivers by 0.004 to 0.007 ns and the legs by 0.005 to 0.022 ns. The
-non-overlap cells remain the largest share, at 0.097 to 0.107 ns for 3 sigma
+non-overlap cells remain the largest share, at 0.096 to 0.107 ns for 3 sigma
 of both edges, and the drawn core's leg-to-leg row holds the whole core to
 0.29 ns (section Matched core). These configurations are outside signoff/, so CI does not run them. `make
 mismatch` uses 3 cores unless CORES is set.
