@@ -16,13 +16,14 @@ inverter threshold about 30 to 65 ns after PD rises (fast to slow_cold), so a ro
 apart covers 20 to 90 ns after each rising edge of PD. Their sum is almost flat and lacks the
 curvature of a single window, so the row has a carrier of its own at 450 MHz.
 
-The wake testbench holds the same limiter over its own sources, since its power-down releases
-and bursts switch the same timers.
+The wake, core and model testbenches hold the same limiter over their own sources, since their
+power-down releases and commands switch the same timers.
 
     python3 benches/step_limiter.py            rewrite the block between the markers of burst.sp
     python3 benches/step_limiter.py --check    exit 1 if the block is not what the sources give
     python3 benches/step_limiter.py --deck benches/wake.sp --sources vin1a,vin2a,vin1b,vin2b,vpd
     python3 benches/step_limiter.py --deck benches/core.sp --sources vcmdp,vcmdn,vlset --power-down ''
+    python3 benches/step_limiter.py --deck benches/model.sp --sources vin1,vin2,vpd
 """
 import argparse
 import re

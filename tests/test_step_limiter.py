@@ -70,6 +70,14 @@ def test_committed_core_deck_follows_its_sources():
     assert result.returncode == 0, result.stderr
 
 
+MODEL = ROOT / "benches" / "model.sp"
+
+
+def test_committed_model_deck_follows_its_sources():
+    result = run("--check", "--deck", MODEL, "--sources", "vin1,vin2,vpd")
+    assert result.returncode == 0, result.stderr
+
+
 def test_deck_without_power_down_has_no_row(tmp_path):
     # the commands' edges at 10, 31, 110, 131, 50 and 60 ns give windows 4 ns later, and no 450 MHz row
     deck = tmp_path / "deck.sp"
