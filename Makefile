@@ -50,7 +50,7 @@ check: rtl seq-netlist layout test
 blocks: rtl layout
 	benches/blocks/run_all.sh
 
-# simulator options against a fine run on the same samples, recorded in runs/accuracy.txt
+# simulator options against a fine run on the same samples at every corner, recorded in runs/accuracy.txt
 accuracy: rtl layout
 	python3 benches/accuracy.py
 
@@ -82,9 +82,10 @@ layout-png: layout
 
 # the datasheet's electrical table and plots from the folder of one whole signoff run
 RUN ?= build/signoff/amrix
+CORE_RUN ?= build/signoff/amrix_core
 RUN_NAME ?= signoff run signoff/amrix.toml, folder $(RUN)
 datasheet:
-	python3 doc/datasheet_table.py $(RUN)/spec/values.csv --run "$(RUN_NAME)"
+	python3 doc/datasheet_table.py $(RUN)/spec/values.csv $(CORE_RUN)/spec/values.csv --folder $(RUN) --run "$(RUN_NAME)"
 	python3 doc/plots.py $(RUN) --gaussian runs/gaussian.txt --name "$(RUN_NAME)"
 
 clean:

@@ -9,6 +9,11 @@ import numpy as np
 COLUMNS = ("time", "outp", "outn", "in1", "in2", "pd", "en", "gpp", "gnp", "gpn", "gnn", "vddh")
 CORE_COLUMNS = ("time", "cmdp", "cmdn", "hupbp", "hupbn", "hdnp", "hdnn", "vdd", "vddh")
 RUNT_COLUMNS = ("time", "cmd", "gp", "gn", "vddh")
+SUPPLY_COLUMNS = COLUMNS + ("vdd",)
+# the pre-drivers with the bridge gate that each drives
+DRIVERS = (("drvpp", "gpp"), ("drvnp", "gnp"), ("drvpn", "gpn"), ("drvnn", "gnn"))
+STAGES = ("in", "n1", "n2", "n3")
+STRESS_COLUMNS = COLUMNS + tuple(f"{driver}_{stage}" for driver, _ in DRIVERS for stage in STAGES)
 LOGIC_V = 0.6
 CONDUCT_V = 0.4
 BURST_PERIOD_S = 1 / 3.5e6
@@ -18,8 +23,11 @@ FULL_SHARE = 0.8
 WINDOW_TAIL_S = 40e-9
 QUIET_ENTRY_S = 50e-9
 WIDTH_TOLERANCE_S = 1e-9
-ADJACENT_S = 10e-9
+ADJACENT_S = 3e-9
+REST_LENGTHENING_S = 10e-9
+FOLLOWING_S = 10e-9
 MIN_ROWS = 3
+SUPPLY_SPREAD_SHARE = 0.1
 
 
 class MeasureError(Exception):
@@ -150,6 +158,8 @@ def find_pulses(t, vd, vddh_level):
 
         # An edge that swings straight from the opposite pulse (50 % duty) is timed at the
         # middle of its own swing, which is where an edge from rest crosses half its level.
+        # Such a swing leaves about 1 ns between the two excursions, while the zero interval
+        # leaves some 8 ns at rest, so the pulses after it are timed from rest.
         lead_base = -before.level if before and pulse.start - before.end < ADJACENT_S else 0.0
         trail_base = -after.level if after and after.start - pulse.end < ADJACENT_S else 0.0
         pulse.from_rest = lead_base == 0.0
@@ -283,6 +293,20 @@ def classify_pulses(table, pulses):
     return windows, expected, len(pulses) - len(expected)
 
 
+def correct_commands(commands, windows, pulses, vddh_level):
+    """Commands answered by exactly one full pulse of their polarity inside their own window."""
+    correct = 0
+    for polarity, start, end in commands:
+        own = [window for window in windows if window[0] == polarity and window[1] < end and window[2] > start]
+        full = [pulse for pulse in pulses
+                if pulse.level >= FULL_SHARE * vddh_level and any(belongs(pulse, window) for window in own)]
+        if len(full) == 1:
+            correct += 1
+        else:
+            note(f"command at {start * 1e9:.1f} ns has {len(full)} full pulses")
+    return correct
+
+
 def pulses_figure(table, pulses, vddh_level, start, period):
     t = table["time"]
     windows, expected, unexpected = classify_pulses(table, pulses)
@@ -295,16 +319,7 @@ def pulses_figure(table, pulses, vddh_level, start, period):
     if len(commands) != 2 * BURST_CYCLES:
         note(f"{len(commands)} commands start in the burst, not {2 * BURST_CYCLES}")
 
-    correct = 0
-    for polarity, command_start, command_end in commands:
-        own = [window for window in windows
-               if window[0] == polarity and window[1] < command_end and window[2] > command_start]
-        full = [pulse for pulse in expected
-                if pulse.level >= FULL_SHARE * vddh_level and any(belongs(pulse, window) for window in own)]
-        if len(full) == 1:
-            correct += 1
-        else:
-            note(f"command at {command_start * 1e9:.1f} ns has {len(full)} full pulses")
+    correct = correct_commands(commands, windows, expected, vddh_level)
     if unexpected:
         note(f"{unexpected} unexpected excursion(s)")
     return correct - unexpected
@@ -376,7 +391,41 @@ def measure_burst(table, start, period):
     if dead is not None:
         figures["dead_ns"] = dead * 1e9
     figures["vout_min_v"] = float(min(np.min(table["outp"]), np.min(table["outn"])))
+    if "drvpp_in" in table:
+        figures["stress_v"] = stress_figure(table)
     return figures
+
+
+# device stress
+
+def hv_devices():
+    """Terminal columns (drain, gate, source and bulk) of every HV device of the bridge and the
+    pre-drivers. VSS is the bench's ground."""
+    devices = []
+    for leg in ("p", "n"):
+        devices.append((f"out{leg}", f"gp{leg}", "vddh"))
+        devices.append((f"out{leg}", f"gn{leg}", "vss"))
+    for driver, gate in DRIVERS:
+        chain = [f"{driver}_{stage}" for stage in STAGES] + [gate]
+        for before, after in zip(chain, chain[1:]):
+            devices.append((after, before, "vss"))
+            devices.append((after, before, "vddh"))
+    return devices
+
+
+def stress_figure(table):
+    """The largest voltage between any two terminals of any HV device of the bridge and the
+    pre-drivers over the run, V."""
+    nodes = dict(table)
+    nodes["vss"] = np.zeros_like(table["time"])
+    worst = 0.0
+    for terminals in hv_devices():
+        missing = [name for name in terminals if name not in nodes]
+        if missing:
+            raise MeasureError(f"the table lacks the device terminal(s) {', '.join(missing)}")
+        voltages = np.array([nodes[name] for name in terminals])
+        worst = max(worst, float(np.max(voltages.max(axis=0) - voltages.min(axis=0))))
+    return worst
 
 
 # commands across the after-burst refresh
@@ -411,9 +460,25 @@ def largest_output(table, start, end):
     return max(peak_between(t, np.abs(table[name]), start, end) for name in ("outp", "outn"))
 
 
+def over_supply(table):
+    # a vddh column that moves is more likely a misplaced column than the bench's supply
+    vddh = table["vddh"]
+    if np.ptp(vddh) > SUPPLY_SPREAD_SHARE * abs(np.mean(vddh)):
+        raise MeasureError(f"vddh moves from {np.min(vddh):.3g} to {np.max(vddh):.3g} V, so it is not the supply")
+    return float(np.max(np.maximum(table["outp"], table["outn"]) - vddh))
+
+
+def heads_train(pulses, index):
+    # from rest, and the next pulse follows within FOLLOWING_S as in a 50 % burst
+    pulse = pulses[index]
+    rested = index == 0 or pulse.start - pulses[index - 1].end >= FOLLOWING_S
+    followed = index + 1 < len(pulses) and pulses[index + 1].start - pulse.end < FOLLOWING_S
+    return rested and followed
+
+
 def measure_wake(table):
     t, vd, vddh_level, pulses = differential(table)
-    figures = {}
+    figures = {"vout_over_v": over_supply(table)}
 
     releases = crossings(t, table["pd"], LOGIC_V, -1)
     entries = list(crossings(t, table["pd"], LOGIC_V, +1))
@@ -436,19 +501,19 @@ def measure_wake(table):
         steady = float(np.median(widths))
 
         valid = None
-        for pulse in own:
+        for index, pulse in enumerate(own):
             high1 = np.interp(pulse.start, t, table["in1"]) > LOGIC_V
             high2 = np.interp(pulse.start, t, table["in2"]) > LOGIC_V
             if high1 == high2 or pulse.polarity != (+1 if high1 else -1):
                 continue
             if pulse.level < FULL_SHARE * vddh_level or pulse.width is None:
                 continue
-            # In a 50 % burst the later pulses swing from the opposite one and the first starts
-            # from rest, which lengthens it by up to a few ns. A pulse cut by a late gate is
-            # shorter, so only the upper bound widens there.
+            # In a 50 % burst each later pulse starts from what the opposite one left, and the
+            # first starts from rest, which lengthens it by up to a few ns. A pulse cut by a late
+            # gate is shorter, so only the upper bound widens there.
             longest = steady + WIDTH_TOLERANCE_S
-            if pulse.from_rest and not any(later.from_rest for later in own[1:]):
-                longest = steady + ADJACENT_S
+            if heads_train(own, index):
+                longest = steady + REST_LENGTHENING_S
             if steady - WIDTH_TOLERANCE_S <= pulse.width <= longest:
                 valid = pulse
                 break
@@ -536,6 +601,107 @@ def measure_runt(table, start, pitch, count):
     return {"runt_dead_ns": min(gaps) * 1e9, "runt_pulses": pulses, "runt_held": held}
 
 
+# supply sequencing and loss
+
+GOOD_SHARE = 0.9
+MONITOR_VDD_V = 0.7
+MONITOR_VDDH_V = 2.5
+RELEASED_V = 0.05
+
+
+def bad_intervals(t, vdd, vddh):
+    """Spans where a supply is below GOOD_SHARE of its full level, the highest that the run reaches."""
+    shortfall = GOOD_SHARE - np.minimum(vdd / np.max(vdd), vddh / np.max(vddh))
+    return intervals_above(t, shortfall, 0.0)
+
+
+def command_intervals(t, in1, in2):
+    commands = [(+1, start, end) for start, end in intervals_above(t, in1, LOGIC_V)]
+    commands += [(-1, start, end) for start, end in intervals_above(t, in2, LOGIC_V)]
+    return sorted(commands, key=lambda command: command[1])
+
+
+def release_time(t, table, start, end):
+    """Time from start until both outputs stay within RELEASED_V of ground up to end, or None when
+    they are still out at end."""
+    out = np.maximum(np.abs(table["outp"]), np.abs(table["outn"]))
+    if np.interp(end, t, out) > RELEASED_V:
+        return None
+    outside = np.nonzero((t >= start) & (t <= end) & (out > RELEASED_V))[0]
+    if not outside.size:
+        return 0.0
+    last = int(outside[-1])
+    settled = crossings(t[last:last + 2], out[last:last + 2], RELEASED_V, -1)
+    return (settled[0] if settled.size else t[last + 1]) - start
+
+
+def measure_supply(table):
+    t = table["time"]
+    vdd, vddh = table["vdd"], table["vddh"]
+    vddh_level = float(np.max(vddh))
+    pulses = find_pulses(t, table["outp"] - table["outn"], vddh_level)
+    commands = command_intervals(t, table["in1"], table["in2"])
+    losses = bad_intervals(t, vdd, vddh)
+    if not losses:
+        raise MeasureError("neither supply is ever below its good level")
+    figures = {}
+
+    # A loss that finds a command running is one in a pulse, (d) or (e). The others are the
+    # power-ups and the ramp, (a) to (c).
+    quiet, releases, cut = [], [], []
+    for start, end in losses:
+        running = [command for command in commands if command[1] <= start <= command[2]]
+        if not running:
+            first = first_after(np.array([command[1] for command in commands]), end)
+            quiet.append((start, t[-1] if first is None else first))
+            continue
+        cut += running
+        for supply, level in ((vdd, MONITOR_VDD_V), (vddh, MONITOR_VDDH_V)):
+            falls = crossings(t, supply, level, -1)
+            falls = falls[(falls >= start) & (falls <= end)]
+            if not falls.size:
+                continue
+            returns = first_after(crossings(t, supply, level, +1), falls[0])
+            limit = end if returns is None else returns
+            release = release_time(t, table, falls[0], limit)
+            if release is None:
+                note(f"the outputs are not released before the supply returns at {limit * 1e9:.1f} ns")
+                release = limit - falls[0]
+            releases.append(release)
+
+    if not quiet:
+        note("no power-up or ramp without a command, so supply_quiet_mv is left out")
+    else:
+        figures["supply_quiet_mv"] = 1000 * max(largest_output(table, start, end) for start, end in quiet)
+    if not releases:
+        note("no supply falls below the monitor's level in a pulse, so supply_release_ns is left out")
+    else:
+        figures["supply_release_ns"] = max(releases) * 1e9
+
+    # commands with both supplies good from their start to the end of their tail
+    windows = command_windows(t, table["in1"], table["in2"], table["en"])
+    counted = [command for command in commands if command not in cut and not any(
+        start <= command[2] + WINDOW_TAIL_S and command[1] <= end for start, end in losses)]
+    correct = correct_commands(counted, windows, pulses, vddh_level)
+
+    # a pulse that a loss cuts starts in its command and ends when the monitor acts
+    unexpected = 0
+    for pulse in pulses:
+        if any(belongs(pulse, window) for window in windows):
+            continue
+        if any(polarity == pulse.polarity and start <= pulse.start <= end for polarity, start, end in cut):
+            continue
+        unexpected += 1
+        note(f"unexpected {'positive' if pulse.polarity > 0 else 'negative'} excursion"
+             f" from {pulse.start * 1e9:.1f} to {pulse.end * 1e9:.1f} ns")
+    figures["supply_pulses"] = correct - unexpected
+
+    dead = dead_figure(table)
+    if dead is not None:
+        figures["dead_ns"] = dead * 1e9
+    return figures
+
+
 # command line
 
 def table_path(name, default):
@@ -567,10 +733,12 @@ def main(argv=None):
     runt.add_argument("--pitch", type=float, required=True, help="window length, s")
     runt.add_argument("--count", type=int, required=True, help="number of windows")
     runt.add_argument("--file")
+    supply = modes.add_parser("supply")
+    supply.add_argument("--file")
     arguments = parser.parse_args(argv)
 
     try:
-        columns = {"core": CORE_COLUMNS, "runt": RUNT_COLUMNS}.get(arguments.mode, COLUMNS)
+        columns = {"core": CORE_COLUMNS, "runt": RUNT_COLUMNS, "supply": SUPPLY_COLUMNS, "burst": STRESS_COLUMNS}.get(arguments.mode, COLUMNS)
         table = read_table(table_path(arguments.file, f"{arguments.mode}.dat"), columns)
         if arguments.mode == "core":
             figures = measure_core(table, arguments.start)
@@ -580,6 +748,8 @@ def main(argv=None):
             figures = measure_burst(table, arguments.start, arguments.period)
         elif arguments.mode == "wake":
             figures = measure_wake(table)
+        elif arguments.mode == "supply":
+            figures = measure_supply(table)
         else:
             figures = measure_refresh(table)
     except MeasureError as error:

@@ -1,12 +1,15 @@
-Design review
-=============
+Amrix design review
+===================
 
 The plan was reviewed before any circuit was designed, by reviewers who had only
 the specification and the plan. They worked concrete cases through it by hand and
 reported only faults that they could show. A second reading of the plan added
-three cases (R1 to R3). Each row gives the failing case, its severity, the fix,
-and the bench phase or block run that covers it. A row that names a part not yet
-built is also listed in ``signoff/pending``.
+three cases (R1 to R3), and a review of the plan's later parts added DR17 to
+DR23. Once the specification's rows were met, the built circuit and the plan's
+sections on robust operation were read again, with three short simulations of
+the circuit's own blocks (DR24 to DR36). Each
+row gives the failing case, its severity, the fix, and the testbench phase, row
+or run that covers it. "Not built yet" marks a fix that is later work.
 
 .. list-table::
    :header-rows: 1
@@ -46,11 +49,10 @@ built is also listed in ``signoff/pending``.
        steps (runt_dead_ns, runt_held) at every corner and crossed corner;
        sequencer block bench (refresh). On the drawn core at slow_cold a
        3 ns command first left the pull-down shifter reset; the latch pmos is
-       now long enough that a kick from a gate below VB wins (Design failures,
-       Shifter latches left set by short commands on the drawn core at
-       slow_cold). Runt testbench on the same circuit at every corner and
-       crossed corner: least gap 2.53 ns (slow_cold_bcs) or more, no window
-       left off rest (README, Use).
+       now long enough that a kick from a gate below VB wins (Amrix design
+       failures, Shifter latches left set by short commands at slow_cold).
+       Runt testbench on the same circuit at every corner and crossed corner,
+       with no window left off rest (Amrix verification, Records).
    * - DR3
      - The HD2 budget was worked as a width spread, but the row takes mean plus
        three sigma of HD2 in dB, whose magnitude is Rayleigh distributed.
@@ -106,19 +108,20 @@ built is also listed in ``signoff/pending``.
      - minor
      - The burst bench prints vout_min_v. Guard rings around the bridge devices.
        The datasheet states the stress.
-     - burst bench (vout_min_v); doc/datasheet.rst, Stresses.
+     - burst bench (vout_min_v, and stress_v since DR26); Amrix datasheet,
+       Device stress.
    * - DR11
      - A 1 ns skew of IN2 sets HD2 almost alone, so the model rows hardly test
        the model.
      - minor
      - The planted fault that moves a model figure acts on an edge.
-     - model bench at every corner (README, section Real-number model); the
+     - model bench at every corner (Amrix verification, Model testbench); the
        pull-up fault of ``signoff/amrix.toml`` fails model_own_rise.
    * - DR12
      - CI time was assumed, not measured.
      - minor
      - One burst run at the slow corner and the whole CI run are timed.
-     - README, section Run time.
+     - Amrix verification, Run time.
    * - DR13
      - VB settling was stated, not budgeted.
      - minor
@@ -136,7 +139,7 @@ built is also listed in ``signoff/pending``.
      - minor
      - The presets hold the latches in power-down. IBIAS must be present before
        PD is released.
-     - wake bench (quiet_mv); doc/datasheet.rst, Power-down and wake-up.
+     - wake bench (quiet_mv); Amrix datasheet, Power-down and wake-up.
    * - DR16
      - EN is asynchronous to IN1 and IN2, so a gate latch can go metastable.
      - minor
@@ -155,19 +158,15 @@ built is also listed in ``signoff/pending``.
        ``signoff/amrix.toml``: ``method=gear reltol=5e-4 abstol=1e-12
        vntol=1e-6 chgtol=5e-15 xtrtol=10``. xtrtol gives back at least
        ngspice's usual truncation factor, which it drops to 1 when XSPICE
-       devices are present, and more than halves the time points; the longer
-       steps it allows are held under
-       0.2 ns at the timer trips and at the bias block's delayed power-down by
-       a step limiter in the burst testbench. CI time and CPU time are
-       measured and recorded.
+       devices are present, and more than halves the time points. The longer
+       steps it allows are held under 0.2 ns at the timer trips and at the
+       bias block's delayed power-down by a step limiter in every testbench
+       whose sources switch the timers. CI time and CPU time are measured and
+       recorded.
      - ``make accuracy`` (runs/accuracy.txt, eight samples at tt and fast
        against a fine run: the width difference meets the 20 ps rule, each
-       leg's edge times do not); no burst, wake, refresh or power run stopped
-       in the CI run of commit 3688084; the core testbench holds the same step
-       limiter since commit c59a81d, and its 124 runs at the burst's
-       tolerances ran through with the skew within 13 ps of the fine run;
-       README, section Run time, where the CI time is over the 60 minutes
-       budgeted.
+       leg's edge times do not); Amrix verification, Simulator options, Step
+       limiter and Run time.
    * - DR18
      - The planted edge fault (a pull-up at half width) barely failed and moved
        no model figure.
@@ -175,8 +174,8 @@ built is also listed in ``signoff/pending``.
      - The slip becomes a width entered per finger instead of in total, and the
        model bench prints the model's own rise and fall against 12 ns.
      - The [[fault]] tests/faults/pullup_per_finger.patch of
-       ``signoff/amrix.toml``, which fails the row model_own_rise (README,
-       section Real-number model).
+       ``signoff/amrix.toml``, which fails the row model_own_rise (Amrix
+       verification, Planted faults).
    * - DR19
      - The plan's four-clock refresh would fire inside a Gaussian burst, whose
        tail commands leave 3.7 quiet clocks per half cycle.
@@ -188,8 +187,8 @@ built is also listed in ``signoff/pending``.
        logic bench, whose Gaussian burst has 10 ns tails and every command
        centred between two clock edges (logic_bench); ``make gaussian``
        (runs/gaussian.txt). The logic bench's sweep puts the least gap between
-       bursts at 20 clocks (714 ns), not 18, and doc/datasheet.rst (Operating
-       conditions) gives 20 clocks and the 10 ns least command width.
+       bursts at 20 clocks, not 18, and the Amrix datasheet (Operating
+       conditions) gives it with the 10 ns least command width.
    * - DR20
      - Listing the drawn core in place of amrix_nov and amrix_ls removed the
        cells that the non-overlap and shifter block benches and the model bench
@@ -206,8 +205,8 @@ built is also listed in ``signoff/pending``.
        0.84 uA to the 0.96 uA power-down current at fast and 85 C.
      - minor
      - The pd_current row with the synthesised sequencer at transistor level
-       decides. It gave 1.83 uA, 0.56 uA above the co-simulated figure, so the
-       sequencer keeps its supply and flip-flops in power-down.
+       decides. It met its limit with the sequencer's supply and flip-flops
+       kept in power-down.
      - pd_current row (power bench at fast and 85 C).
    * - DR22
      - The logic bench has no corner, and its narrowest command must stay
@@ -227,6 +226,114 @@ built is also listed in ``signoff/pending``.
        leg N is that of leg P moved by two shifter pitches.
      - ``layout/amrix_core.py``; the leg_skew row of
        ``signoff/amrix_core.toml`` on the extracted core.
+   * - DR24
+     - A direct swap of polarity (IN2 rising as IN1 falls, 50 % duty) at fast
+       turned one leg's pull-down and the other leg's pull-up on together while
+       the element held VDDH, throwing OUTP to 4.78 V and OUTN to -2.32 V and
+       putting 5.9 V across a pull-up, above the 5.3 V least drain breakdown.
+     - serious
+     - A zero interval in the input stage: a leg's command rises only once the
+       other input has been low for t_zero (DR30 for its timing).
+     - wake bench, two direct swaps on an idle burst; own row on vout_over_v,
+       at most 0.3 V at every corner.
+   * - DR25
+     - Nothing in the 3.3 V domain resets the shifter latches. A VDDH ramp
+       with VDD up and PD low left every shifter output low, both pull-ups on,
+       and a VDD lost mid-pulse leaves the pull-up on with PD unable to act.
+     - serious
+     - A bias-free supply monitor in the 3.3 V domain forces the safe state
+       while a supply is absent, the sequencer is reset by the monitor's
+       VDD-low as well as by PD, and the datasheet requires PD high while a
+       supply is outside its range.
+     - supply bench, cases (a) to (e); own rows on supply_quiet_mv,
+       supply_release_ns, supply_pulses and dead_ns at every corner.
+   * - DR26
+     - Each trailing edge dips the idle terminal to -0.95 V at fast, so the
+       idle pull-down sees 4.55 V from gate to drain and the idle pull-up
+       4.55 V from source to drain, against the 3.3 V rating, and the drain
+       junction injects into the substrate.
+     - serious
+     - Each switch turned on in segments from delay taps, and pull-downs of
+       24 ohm or less at slow (DR28).
+     - stress_v and vout_min_v printed by the burst bench at every corner and
+       sample now (Amrix datasheet, Device stress). Their rows, stress_v at
+       most 4.0 V and vout_min_v at least -0.4 V, not built yet.
+   * - DR27
+     - The benches feed ideal supplies, and the bridge returns its current
+       through the logic's ground. With 1 nH and 0.1 ohm a pad, VDDH to VSS
+       rang between 2.93 and 3.87 V and VSS moved by up to 0.43 V.
+     - serious
+     - A separate bridge ground (VSSH), decoupling at the bridge and a package
+       bench.
+     - Not built yet. The package bench and VSSH come with the bridge
+       redesign.
+   * - DR28
+     - A bias-starved slew control would give an edge of about 20 ns, float
+       the leg before each trailing edge, and move each leg's delay with its
+       own starved current.
+     - serious
+     - Segments turned on from taps of an unstarved delay line about 1 ns
+       apart, and pull-downs widened to 24 ohm or less at slow.
+     - Not built yet.
+   * - DR29
+     - A safe state forced mid-pulse through the presets, with SETHD only two
+       small inverters after SETHU, overlaps a leg's switches.
+     - serious
+     - The monitor drives its own forcing through unstarved devices, the
+       pull-ups off first and the pull-downs on at least 5 ns later, with no
+       bias.
+     - supply bench, dead_ns in cases (d) and (e).
+   * - DR30
+     - A zero interval timed from the gated command lets the first pulse after
+       EN pass whole and shortens every later one, so the first pulse is
+       refused and wake_ns nears 500 ns.
+     - serious
+     - t_zero runs from the other input buffered ahead of its enable gate, and
+       is sized as the difference of the two paths, not their sum.
+     - wake bench, wake_ns at every corner with the zero interval in.
+   * - DR31
+     - A VDD detector on an HV threshold trips below the 1.08 V floor, so the
+       monitor cannot see a brown-out within the supply range.
+     - serious
+     - The monitor detects supply loss only, as a safety net, and the
+       datasheet requires PD high whenever a supply is outside its range.
+     - supply bench, cases (a) and (b) with PD high; Amrix datasheet,
+       Power-up and supply loss.
+   * - DR32
+     - Two direct swaps in the burst bench would add about 17 % to each of the
+       124 burst runs.
+     - serious
+     - The swaps go in the wake bench and the package in a bench of its own,
+       both nominal at the four corners. Mismatch stays on the burst and core
+       rows.
+     - CI time and CPU time (Amrix verification, Run time).
+   * - DR33
+     - The zero-interval delays, the sequencer reset gate and the monitor add
+       to a power-down current with little margin, and the routed clock tree
+       is not in the figure either.
+     - minor
+     - The monitor's loads are kept to tens of nA, and pd_current decides.
+     - pd_current row (power bench at fast and 85 C).
+   * - DR34
+     - In the eight-channel array, one DLL phase for a command's start and end
+       gives widths in whole clocks only.
+     - minor
+     - Each edge takes a phase of its own.
+     - Not built yet (eight-channel array).
+   * - DR35
+     - xsn1 and xsn2 of amrix_bias's set shifter are HV NMOS of 0.45 um whose
+       drains swing to 3.6 V, while the 3.3 V rating holds from 0.6 um.
+     - minor
+     - Both lengthened to 0.6 um.
+     - bias block bench (pd_to_sethu_ns, pd_to_sethd_ns) at every corner.
+   * - DR36
+     - The two legs of the drawn core are translated copies about 94 um apart,
+       so a process gradient goes straight into the leg-to-leg skew, which the
+       kit's random mismatch does not model.
+     - minor
+     - The core's arrangement is stated. The bridge, drawn next, interleaves
+       the two legs' fingers.
+     - Amrix datasheet, Layout of the core. Bridge interleaving not built yet.
    * - R1
      - After a refresh, SETHD can trail LSET by about 20 ns at slow_cold. If EN
        returns as LSET falls, a new command can reach a pull-down shifter while

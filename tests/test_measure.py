@@ -12,6 +12,10 @@ from tables import ROOT, SCRIPT, levels, run, write_table
 CASES = Path(__file__).resolve().parent / "cases"
 
 COLUMNS = ("time", "outp", "outn", "in1", "in2", "pd", "en", "gpp", "gnp", "gpn", "gnn", "vddh")
+# pre-driver nodes of the burst table, held at alternate rails (their stress has tests of its own)
+DRIVER_LEVELS = {f"{driver}_{stage}": [(0.0, level)] for driver in ("drvpp", "drvnp", "drvpn", "drvnn")
+                 for stage, level in (("in", 3.3), ("n1", 0.0), ("n2", 3.3), ("n3", 0.0))}
+COLUMNS += tuple(DRIVER_LEVELS)
 VDD = 1.2
 VDDH = 3.3
 AMPLITUDE = 3.0
@@ -77,6 +81,7 @@ def build(path, positive, negative, in1, in2, stop, pd=None, en=None,
         "en": en or [(0.0, VDD)],
         "gpp": gpp, "gnp": gnp, "gpn": gpn, "gnn": gnn,
         "vddh": [(0.0, VDDH)],
+        **DRIVER_LEVELS,
     }
     return write_table(path, COLUMNS, columns, stop)
 
@@ -529,6 +534,19 @@ def test_pulses_apart_by_more_than_the_adjacent_limit_are_from_rest():
     assert second.from_rest
 
 
+def test_pulses_after_a_zero_interval_are_from_rest():
+    # a 6 ns rest between opposite pulses, as the zero interval leaves it, is not a straight swing
+    measure = load_measure()
+    points = [(0.0, 0.0), (96 * NS, 0.0), (104 * NS, 3.0), (196 * NS, 3.0), (204 * NS, 0.0),
+              (210 * NS, 0.0), (218 * NS, -3.0), (296 * NS, -3.0), (304 * NS, 0.0), (400 * NS, 0.0)]
+    t, vd = (np.array(values) for values in zip(*points))
+    first, second = measure.find_pulses(t, vd, VDDH)
+    assert second.from_rest
+    assert first.width == pytest.approx(100 * NS, abs=1e-15)
+    assert second.lead_half == pytest.approx(214 * NS, abs=1e-15)
+    assert second.width == pytest.approx(86 * NS, abs=1e-15)
+
+
 def half_duty_wake(release, first_cycle, first_change, cycles=4):
     # 50 % burst from 10 ns after the release, answered from first_cycle on; the first pulse
     # starts first_change late, so a negative change lengthens it and a positive one cuts it
@@ -577,6 +595,84 @@ def test_half_duty_wake_time_is_the_worse_release(tmp_path, worse, order):
     figures = wake(build(tmp_path / "wake.dat", positive, negative, sorted(in1), sorted(in2), stop, pd=pd))
     assert firsts[0] != firsts[1]
     assert figures["wake_ns"] == pytest.approx(max(firsts) / NS, abs=1e-3)
+
+
+# a zero interval that leaves 7.6 ns at rest between the 10 % points of 8 ns edges
+ZERO = 14 * NS
+
+
+def zero_interval_wake(release, first_longer, cycles=4):
+    # 50 % commands whose pulses each start ZERO late, the first one from rest first_longer
+    # longer; then 40 ns at rest and one more IN1 command, whole from rest
+    in1, in2, positive, negative = [], [], [], []
+    for cycle in range(cycles):
+        begin = release + 10 * NS + cycle * PERIOD
+        in1 += [(begin, VDD), (begin + 0.5 * PERIOD, 0.0)]
+        in2 += [(begin + 0.5 * PERIOD, VDD), (begin + PERIOD, 0.0)]
+        for start, pulses in ((begin, positive), (begin + 0.5 * PERIOD, negative)):
+            pulses.append({"lead": start + DELAY + ZERO, "trail": start + 0.5 * PERIOD + DELAY,
+                           "rise_edge": 8 * NS, "fall_edge": 8 * NS})
+    positive[0]["lead"] -= first_longer
+    begin = release + 10 * NS + cycles * PERIOD + 40 * NS
+    in1 += [(begin, VDD), (begin + 0.5 * PERIOD, 0.0)]
+    positive.append({"lead": begin + DELAY, "trail": begin + 0.5 * PERIOD + DELAY,
+                     "rise_edge": 8 * NS, "fall_edge": 8 * NS})
+    return in1, in2, positive, negative
+
+
+def test_first_pulse_from_rest_after_a_zero_interval(tmp_path):
+    # the pulse at rest after the train does not cancel the widening that the train's first one gets
+    in1, in2, positive, negative = zero_interval_wake(RELEASE, 1.5 * NS)
+    pd = levels(VDD, [(RELEASE, 0.0)], INPUT_EDGE)
+    stop = RELEASE + 6 * PERIOD
+    figures = wake(build(tmp_path / "wake.dat", positive, negative, in1, in2, stop, pd=pd))
+    assert figures["wake_ns"] == pytest.approx((positive[0]["lead"] - RELEASE) / NS, abs=1e-3)
+
+
+def test_longer_first_pulse_of_a_spaced_burst_is_not_valid(tmp_path):
+    # pulses at rest between them get no widening, so the next pulse is the first valid one
+    in1, in2, positive, negative = wake_case()
+    positive[0]["lead"] -= 1.5 * NS
+    pd = levels(VDD, [(RELEASE, 0.0)], INPUT_EDGE)
+    stop = RELEASE + 4 * PERIOD + 100 * NS
+    figures = wake(build(tmp_path / "wake.dat", positive, negative, in1, in2, stop, pd=pd))
+    assert figures["wake_ns"] == pytest.approx((negative[0]["lead"] - RELEASE) / NS, abs=1e-3)
+
+
+# outputs above VDDH
+
+def over_case(tmp_path, bumps_p=(), bumps_n=()):
+    in1, in2, positive, negative = wake_case()
+    pd = levels(VDD, [(RELEASE, 0.0)], INPUT_EDGE)
+    stop = RELEASE + 4 * PERIOD + 100 * NS
+    return wake(build(tmp_path / "wake.dat", positive, negative, in1, in2, stop, pd=pd,
+                      bumps_p=bumps_p, bumps_n=bumps_n))
+
+
+def test_outputs_below_vddh_give_a_negative_figure(tmp_path):
+    assert over_case(tmp_path)["vout_over_v"] == pytest.approx(AMPLITUDE - VDDH, abs=1e-9)
+
+
+@pytest.mark.parametrize("heights", [(3.55, 3.7), (3.7, 3.55)])
+def test_highest_output_over_vddh_is_the_worse_leg(tmp_path, heights):
+    # one overshoot in power-down on OUTP, one after the burst on OUTN
+    end = RELEASE + 4 * PERIOD + 50 * NS
+    figures = over_case(tmp_path, bumps_p=[(150 * NS, heights[0])], bumps_n=[(end, heights[1])])
+    assert figures["vout_over_v"] == pytest.approx(max(heights) - VDDH, abs=1e-9)
+
+
+def test_swapped_supply_column_fails():
+    result, figures = run("wake", "--file", CASES / "wake_swapped_vddh.dat")
+    assert result.returncode != 0
+    assert "not the supply" in result.stderr
+    assert figures == {}
+
+
+def test_missing_supply_column_fails():
+    result, figures = run("wake", "--file", CASES / "wake_no_vddh.dat")
+    assert result.returncode != 0
+    assert "vddh" in result.stderr
+    assert figures == {}
 
 
 # refresh

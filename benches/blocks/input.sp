@@ -17,17 +17,20 @@ xpbd pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 * 250 ns: both inputs high together
 * 400 and 560 ns: the enable rises while one input is high
 * 740 and 860 ns: the enable falls during a command
+* 1050 and 1100 ns: direct swaps, each input rising as the other falls
 ven ens 0 pwl(0 0 20n 0 21n {vdd} 400n {vdd} 401n 0 440n 0 441n {vdd} 560n {vdd} 561n 0 600n 0 601n {vdd}
-+ 790n {vdd} 791n 0 820n 0 821n {vdd} 910n {vdd} 911n 0)
++ 790n {vdd} 791n 0 820n 0 821n {vdd} 910n {vdd} 911n 0 970n 0 971n {vdd})
 vin1 in1s 0 pwl(0 0 50n 0 51n {vdd} 100n {vdd} 101n 0 250n 0 251n {vdd} 280n {vdd} 281n 0
-+ 420n 0 421n {vdd} 480n {vdd} 481n 0 500n 0 501n {vdd} 540n {vdd} 541n 0 740n 0 741n {vdd} 840n {vdd} 841n 0)
++ 420n 0 421n {vdd} 480n {vdd} 481n 0 500n 0 501n {vdd} 540n {vdd} 541n 0 740n 0 741n {vdd} 840n {vdd} 841n 0
++ 1050n 0 1051n {vdd} 1100n {vdd} 1101n 0)
 vin2 in2s 0 pwl(0 0 150n 0 151n {vdd} 200n {vdd} 201n 0 250n 0 251n {vdd} 280n {vdd} 281n 0
-+ 580n 0 581n {vdd} 640n {vdd} 641n 0 660n 0 661n {vdd} 700n {vdd} 701n 0 860n 0 861n {vdd} 960n {vdd} 961n 0)
++ 580n 0 581n {vdd} 640n {vdd} 641n 0 660n 0 661n {vdd} 700n {vdd} 701n 0 860n 0 861n {vdd} 960n {vdd} 961n 0
++ 1000n 0 1001n {vdd} 1050n {vdd} 1051n 0 1100n 0 1101n {vdd} 1150n {vdd} 1151n 0)
 ren ens en 500
 rin1 in1s in1 500
 rin2 in2s in2 500
 
-xin in1 in2 en cmdp cmdn vdd 0 amrix_in
+xin in1 in2 en nb cmdp cmdn vdd 0 amrix_in
 
 * wire to the core
 cwcmdp cmdp 0 6f
@@ -38,7 +41,7 @@ xnovp cmdp nb pb dnp upbp vdd 0 amrix_nov
 xnovn cmdn nb pb dnn upbn vdd 0 amrix_nov
 
 .control
-tran 20p 1000n
+tran 20p 1200n
 let half = v(vdd)[0]/2
 
 * delays, input pin to command, 50 % to 50 %
@@ -72,8 +75,18 @@ meas tran cmdn_clear_s when v(cmdn)=$&half fall=1 from=900n
 let clear_p_s = cmdp_clear_s - en_fall_p_s
 let clear_n_s = cmdn_clear_s - en_fall_n_s
 let in_en_clears = (clear_p_s gt 0) and (clear_p_s lt 1n) and (clear_n_s gt 0) and (clear_n_s lt 1n)
+
+* zero interval, a swapped command's rising delay less a normal one
+meas tran swap_p_in_s when v(in1)=$&half rise=1 from=1040n
+meas tran swap_p_cmd_s when v(cmdp)=$&half rise=1 from=1040n
+meas tran swap_n_in_s when v(in2)=$&half rise=1 from=1090n
+meas tran swap_n_cmd_s when v(cmdn)=$&half rise=1 from=1090n
+let t_zero_p_ns = (swap_p_cmd_s - swap_p_in_s - p_rise_s)*1e9
+let t_zero_n_ns = (swap_n_cmd_s - swap_n_in_s - n_rise_s)*1e9
+let t_zero_ns = min(t_zero_p_ns, t_zero_n_ns)
 print clear_p_s clear_n_s
 print in_delay_p_ns in_delay_n_ns in_skew_ns in_skew_rise_ns in_skew_fall_ns
 print in_overlap_refused in_gate_waits in_en_clears
+print t_zero_ns t_zero_p_ns t_zero_n_ns
 .endc
 .end
