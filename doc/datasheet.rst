@@ -164,9 +164,23 @@ pulled down.
 A leg's command may rise only once the other input has been low for the zero
 interval t_zero. The interval is a current-starved delay on a MIM capacitor,
 one on each side, timed from the other input buffered ahead of its enable gate.
-It is roughly 5.5 ns at tt and about 13 ns at slow (table above), because it
-must cover the other leg's path to the end of its trailing edge less this
-leg's own path to its pull-up. Without it, a pulse that follows the opposite
+It must cover the other leg's path to the end of its trailing edge less this
+leg's own path to its pull-up, 7.6 ns at slow, and is sized with margin for
+that corner. Its current comes from the fixed 10 uA reference, so it hardly
+moves over the corners:
+
+========= ============= =============
+Corner    t_zero, leg P t_zero, leg N
+========= ============= =============
+tt        12.53 ns      12.56 ns
+slow      13.10 ns      13.17 ns
+fast      12.05 ns      12.08 ns
+slow_cold 12.91 ns      12.91 ns
+========= ============= =============
+
+These are schematic figures of the input block testbench (``signoff sim
+signoff/amrix.toml input --corner CORNER --samples 0``) on the circuit of
+commit c3b5fc0. Without it, a pulse that follows the opposite
 one directly (IN2 rising as IN1 falls) would turn one leg's pull-down and the
 other leg's pull-up on together while the element still holds VDDH, and throw
 both outputs past the rails. The standard burst, with 28.6 ns between opposite
@@ -238,8 +252,28 @@ leg conducting. The sequencer is reset by PD or by the monitor's VDD-low, so
 every return of VDD runs the wake-up. A VDDH dip alone needs no sequencer
 action, because the forced state is the rest state, which the next command
 leaves normally. The monitor's thresholds lie well below the supply ranges, so
-it detects loss and not a brown-out within the range. The thresholds and the
-hold at each corner are given in the table above.
+it detects loss and not a brown-out within the range:
+
+========= ============= ============== ========================= ======================
+Corner    VDD threshold VDDH threshold Hold after VDDH is good   Pull-ups to pull-downs
+========= ============= ============== ========================= ======================
+tt        0.60 V        2.33 V         1.11 us                   11.1 ns
+slow      0.58 V        1.96 V         1.76 us                   17.7 ns
+fast      0.58 V        2.53 V         0.77 us                   7.9 ns
+slow_cold 0.68 V        2.07 V         1.05 us                   10.5 ns
+========= ============= ============== ========================= ======================
+
+The thresholds are read on supply falls of 3 us, in the monitor block
+testbench (``signoff sim signoff/amrix.toml mon --corner CORNER --samples 0``,
+schematic) on the circuit of commit c3b5fc0. A VDDH fall faster than about
+1 V in 100 ns is caught at once by a separate dip detector. The monitor draws
+72 nA at the fast corner and 85 C.
+
+The outputs are not held within 50 mV of ground while VDDH itself rises or
+falls within 100 ns, because below about 1.3 V of VDDH no device of the bridge
+can conduct and the pull-ups' drain junctions couple VDDH into both outputs:
+the supply testbench sees 126 to 148 mV on such a rise and -66 mV left after
+such a fall. This is an open item.
 
 Balanced slew rate
 ------------------

@@ -247,6 +247,8 @@ or run that covers it. "Not built yet" marks a fix that is later work.
        supply is outside its range.
      - supply bench, cases (a) to (e); own rows on supply_quiet_mv,
        supply_release_ns, supply_pulses and dead_ns at every corner.
+       supply_quiet_mv is not met on 100 ns VDDH edges and stands in the open
+       items (Amrix design failures, Outputs follow VDDH while it is low).
    * - DR26
      - Each trailing edge dips the idle terminal to -0.95 V at fast, so the
        idle pull-down sees 4.55 V from gate to drain and the idle pull-up
@@ -324,7 +326,8 @@ or run that covers it. "Not built yet" marks a fix that is later work.
      - xsn1 and xsn2 of amrix_bias's set shifter are HV NMOS of 0.45 um whose
        drains swing to 3.6 V, while the 3.3 V rating holds from 0.6 um.
      - minor
-     - Both lengthened to 0.6 um.
+     - Both lengthened to 0.6 um and widened from 4 to 5.4 um, so that a
+       1.08 V gate still beats the latch pmos at 3.6 V.
      - bias block bench (pd_to_sethu_ns, pd_to_sethd_ns) at every corner.
    * - DR36
      - The two legs of the drawn core are translated copies about 94 um apart,

@@ -340,6 +340,19 @@ Stacked long loads
    -5 to -9 V in the transient. With each pmos in its own well, tied to its
    source, the detector never tripped. Single long devices are used instead.
 
+Operating point lost at the monitor's peak hold
+   In the first CI run with the monitor in (commit c3b5fc0), the burst runs of
+   tt samples 4, 11, 17 and 24 and of slow stopped at the initial time point,
+   after gmin and source stepping had failed. The dip detector's peak-hold
+   node (hpk) is tied only to a diode-connected pmos and a capacitor, so at DC
+   it is set by junction and subthreshold currents alone. With a 1 Tohm
+   resistor on that node alone, sample 4's operating point converged at once,
+   and an off nmos there did not help. Every node now has a 1 Tohm shunt
+   (option rshunt in signoff/amrix.toml, as the core's configuration already
+   had), with which all five converged, sample 17 through the transient
+   operating point. A bleed of its own on the peak-hold node, a kit device
+   that sets a defined droop, is the fix in the circuit and is not built.
+
 VDD-low asserted while VDDH is absent
    The VDD-low flag comes from the monitor's VDD-good signal, which reads low
    whenever VDDH is absent, so a PD release with VDDH at 0 V leaves the

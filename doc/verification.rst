@@ -178,7 +178,9 @@ Simulator options
 -----------------
 
 The options of ``signoff/amrix.toml`` are ``method=gear reltol=5e-4
-abstol=1e-12 vntol=1e-6 chgtol=5e-15 xtrtol=10``. The rule is 20 ps on the
+abstol=1e-12 vntol=1e-6 chgtol=5e-15 xtrtol=10 rshunt=1e12``. The 1 Tohm shunt
+on every node gives the supply monitor's peak-hold node a defined operating
+point (Amrix design failures, Operating point lost at the monitor's peak hold). The rule is 20 ps on the
 width difference and on each leg's edge times against a fine run (reltol 1e-4,
 chgtol 1e-15) on the same samples, because a simulation error that differs
 between the legs reads as mismatch. ``make accuracy`` runs eight mismatch
@@ -257,7 +259,7 @@ rule for the spread over samples. Options that loosen the Newton test (itl4,
 vntol 1e-5, abstol 1e-10) changed the iterations by under 3 %, and reltol 7e-4
 with xtrtol 10 stopped a fast sample outside the limiter's windows.
 
-The core's configuration uses the same options with ``rshunt=1e12``, because
+The core's configuration uses the same options, with ``rshunt=1e12`` since
 without a 1 Tohm shunt on every node the operating point of the core loaded by
 its pre-drivers failed at fast. The runt testbench sets reltol 1e-4 and chgtol
 1e-15 in its own control block, because it stopped at slow_cold at the shared
