@@ -11,7 +11,7 @@ import tomllib
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-FINE_OPTIONS = "method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15 rshunt=1e12"
+FINE_OPTIONS = "method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-15"
 BENCH = "burst"
 TIMES = ("width_diff_ns", "lead_p_ns", "trail_p_ns", "lead_n_ns", "trail_n_ns")
 EDGES = ("rise_ns", "fall_ns")

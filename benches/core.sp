@@ -23,7 +23,7 @@ vlset lsets 0 pwl(0 0 5n 0 6n {vdd} 25n {vdd} 26n 0)
 rlset lsets lseti 500
 xlbuf lset lseti vdd 0 sg13g2_buf_1
 
-xbias ibias pd lset nb pb vb sethu sethd vlow vdd vddh 0 amrix_bias
+xbias ibias pd lset nb pb vb sethu sethd vdd vddh 0 amrix_bias
 
 * 80 ns commands through 500 ohm with 1 ns edges, the legs taking turns 30 ns apart as in the
 * standard burst: P, N, then P again. The first P command only sets the history. Each edge that is

@@ -49,7 +49,7 @@ rin1 in1s in1 500
 rin2 in2s in2 500
 
 xin in1 in2 en nb cmdp cmdn vdd 0 amrix_in
-xbias ibias pd lset nb pb vb sethu sethd vlow vdd vddh 0 amrix_bias
+xbias ibias pd lset nb pb vb sethu sethd vdd vddh 0 amrix_bias
 xcore cmdp cmdn nb pb vb sethu sethd hupbp hdnp hupbn hdnn vdd vddh 0 amrix_core
 
 * pre-drivers, each with its bridge gate

@@ -5,11 +5,11 @@
 .subckt amrix IN1 IN2 PD CLK IBIAS OUTP OUTN VDD VDDH VSS
 
 * wake-up sequencer behind its clock gate
-xseq CLK PD VLOW IN1 IN2 EN LSET VDD VSS amrix_seqwrap
+xseq CLK PD IN1 IN2 EN LSET VDD VSS amrix_seqwrap
 
 * inputs, bias and the matched core
 xin IN1 IN2 EN NB CMDP CMDN VDD VSS amrix_in
-xbias IBIAS PD LSET NB PB VB SETHU SETHD VLOW VDD VDDH VSS amrix_bias
+xbias IBIAS PD LSET NB PB VB SETHU SETHD VDD VDDH VSS amrix_bias
 xcore CMDP CMDN NB PB VB SETHU SETHD HUPBP HDNP HUPBN HDNN VDD VDDH VSS amrix_core
 
 * pre-drivers

@@ -1,5 +1,5 @@
 * amrix_bias
-.subckt amrix_bias IBIAS PD LSET NB PB VB SETHU SETHD VLOW VDD VDDH VSS
+.subckt amrix_bias IBIAS PD LSET NB PB VB SETHU SETHD VDD VDDH VSS
 
 * delayed power-down
 * The ramp falls at the starved current after pd rises and is restored at once when pd falls, so
@@ -95,95 +95,17 @@ xsp1 xb x VDDH VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
 * minimum
 xsp2 x xb VDDH VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
 
-* supply monitor
-* Bias-free and in the 3.3 V domain. vlo rises when VDD falls below about 0.6 V and hok falls
-* when VDDH falls below VDD plus a diode and a pmos threshold, about 2.3 V. Each branch draws
-* tens of nA while its supply is present, and its long device sets that current.
-xmvn vlo VDD VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
-* The long pmos limits the current and the short one, its gate on VDD, switches, so that VDD
-* does not couple into vlo through the long gate.
-xmvl vlc VSS VDDH VDDH sg13_hv_pmos w=0.3u l=600u ng=1
-xmvp vlo VDD vlc VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
-xmhd hs hs VDDH VDDH sg13_hv_pmos w=1u l=1u ng=1
-xmhc hok VDD hs VDDH sg13_hv_pmos w=1u l=1u ng=1
-* the cascode keeps the long channel off hok
-xmhk hok VDD hlc VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
-xmhl hlc VDD VSS VSS sg13_hv_nmos w=0.3u l=300u ng=1
-
-* vddh dip
-* hpk keeps the highest recent VDDH on xcpk. A fall of about 1 V below it turns xmps on, and
-* hdip pulls hok down at once, where the load alone would take over 100 ns.
-xmpd hpk hpk VDDH hpk sg13_hv_pmos w=0.3u l=0.5u ng=1
-xcpk hpk VSS cap_cmim w=6u l=6u
-xmps hdip VDDH hpk hpk sg13_hv_pmos w=0.3u l=0.5u ng=1
-xmpl hdip VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
-xmpn hok hdip VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
-
-* flags, high while a supply is low
-xmv0n vraw vlo VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
-xmv0p vraw vlo VDDH VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
-xmv1n vlb vraw VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-xmv1p vlb vraw VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1
-* small first stages, so the weak loads see little capacitance
-* hraw's threshold is set high, so hok need not fall far before it trips
-xmh0n hraw hok VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1
-* supplied from hs, since hok rests a diode below VDDH and would leave a VDDH-fed pmos half on
-xmh0p hraw hok hs VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
-xmh1n hokb hraw VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
-xmh1p hokb hraw VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
-xmh3n hlo hokb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-xmh3p hlo hokb VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1
-
-* holds
-* A supply that returns keeps the safe state until its hold node has charged through the long
-* pmos, about 1 us for VDDH and 0.2 us for VDD, so that the sequencer reset outlasts the VDD ramp.
-xmvhn vhold vlb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-xmvhp vhold vlb VDDH VDDH sg13_hv_pmos w=0.3u l=50u ng=1
-xcvh vhold VSS cap_cmim w=3u l=3u
-xmhhn hhold hlo VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-xmhhp hhold hlo VDDH VDDH sg13_hv_pmos w=0.3u l=100u ng=1
-xchh hhold VSS cap_cmim w=11u l=11u
-xmv2n vbad vhold VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
-xmv2p vbad vhold VDDH VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
-xmv3n vok vbad VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
-xmv3p vok vbad VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u ng=1
-xmh2n hbad hhold VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
-xmh2p hbad hhold VDDH VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
-
-* forcing, pull-ups first
-xmfna oku vbad VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-xmfnb oku hbad VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-xmfpa ofu vbad VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1
-xmfpb oku hbad ofu VDDH sg13_hv_pmos w=2u l=0.5u ng=1
-* The pull-downs follow by the time the long pmos takes to charge xcfd, at least 5 ns.
-xmd1n fdly oku VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-xmd1p fdly oku VDDH VDDH sg13_hv_pmos w=0.3u l=4u ng=1
-xcfd fdly VSS cap_cmim w=5u l=5u
-xmd2n okd fdly VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-xmd2p okd fdly VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1
-
-* vdd-low to the sequencer reset, an inverter on VDD
-* VLOW is also high while VDDH is absent, where vok is low, so the wake-up then runs again once
-* VDDH has returned.
-xmln VLOW vok VSS VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
-xmlp VLOW vok VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
-
 * sethu, then sethd two stages later
-* The final stages are nands with the monitor's forcing inputs. sethd's chain starts from a copy
-* of the sethu stage without the forcing input, so a forced sethu does not pass to sethd, while a
-* preset from pd still does at every supply. The copy is long, so sethd still follows sethu.
-xu1n SETHU xb un VSS sg13_hv_nmos w=2u l=0.6u ng=1
-xu2n un oku VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+* drives two preset gates and the row wire
+xu1n SETHU xb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * twice the nmos
 xu1p SETHU xb VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1
-xu2p SETHU oku VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1
-xs1n su xb VSS VSS sg13_hv_nmos w=0.3u l=1.2u ng=1
-xs1p su xb VDDH VDDH sg13_hv_pmos w=0.6u l=1u ng=1
 * half size, the delay that puts sethd after sethu
-xh1n sethdb su VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
-xh1p sethdb su VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
-xh2n SETHD sethdb dn VSS sg13_hv_nmos w=2u l=0.6u ng=1
-xh3n dn okd VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+xh1n sethdb SETHU VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+* half size
+xh1p sethdb SETHU VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+* as the sethu driver
+xh2n SETHD sethdb VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+* as the sethu driver
 xh2p SETHD sethdb VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1
-xh3p SETHD okd VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1
 .ends amrix_bias

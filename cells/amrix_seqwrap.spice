@@ -1,7 +1,4 @@
-.subckt amrix_seqwrap CLK PD VLOW IN1 IN2 EN LSET VDD VSS
-
-* reset by pd or by the supply monitor's vdd-low
-xreset reset PD VLOW VDD VSS sg13g2_or2_1
+.subckt amrix_seqwrap CLK PD IN1 IN2 EN LSET VDD VSS
 
 * clock gate, open while pd is low
 xgateinv gate PD VDD VSS sg13g2_inv_1
@@ -10,7 +7,7 @@ xclkgate gclk CLK gate VDD VSS sg13g2_lgcp_1
 * sequencer
 * The deck includes amrix_seq, either co-simulated (amrix_seq_cosim.spice) or synthesised to
 * kit cells (build/seq/amrix_seq.spice, from make seq-netlist).
-xseq gclk reset IN1 IN2 en_int lset_int VDD VSS amrix_seq
+xseq gclk PD IN1 IN2 en_int lset_int VDD VSS amrix_seq
 
 * outputs through kit buffers
 xenbuf EN en_int VDD VSS sg13g2_buf_1

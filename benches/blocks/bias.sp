@@ -20,7 +20,7 @@ vlset lsetp 0 0
 rlset lsetp lseti 500
 xlbuf lset lseti vdd 0 sg13g2_buf_1
 
-xbias ibias pd lset nb pb vb sethu sethd vlow vdd vddh 0 amrix_bias
+xbias ibias pd lset nb pb vb sethu sethd vdd vddh 0 amrix_bias
 
 * load: the extracted core with no command, its wiring on vb and the presets included
 xcore 0 0 nb pb vb sethu sethd hupbp hdnp hupbn hdnn vdl vdhl 0 amrix_core

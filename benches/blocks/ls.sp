@@ -19,7 +19,7 @@ vlset lsetp 0 pwl(0 0 5n 0 6n {vdd} 25n {vdd} 26n 0)
 rlset lsetp lseti 500
 xlbuf lset lseti vdd 0 sg13g2_buf_1
 
-xbias ibias pd lset nb pb vb sethu sethd vlow vdd vddh 0 amrix_bias
+xbias ibias pd lset nb pb vb sethu sethd vdd vddh 0 amrix_bias
 
 * input through 500 ohm with 1 ns edges: two single edges, standing states,
 * then low pulses of 2 to 40 ns from 700 ns and high pulses from 1300 ns

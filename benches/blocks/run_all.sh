@@ -7,7 +7,7 @@ set -u
 cd "$(dirname "$0")/../.."
 config="${CONFIG:-signoff/amrix.toml}"
 out="${OUT:-runs/blocks.txt}"
-benches="${BENCHES:-input nov ls bias mon drv leg seq runt}"
+benches="${BENCHES:-input nov ls bias drv leg seq runt}"
 corners="${CORNERS:-tt slow fast slow_cold}"
 cores="${CORES:-2}"
 runs="tmp/$(basename "$out" .txt)"

@@ -27,7 +27,7 @@ vin2 in2_src 0 pwl(0 0
 + 2700n 0 2701n {vdd} 2703n {vdd} 2704n 0)
 rin2 in2_src in2 500
 
-xseq clk pd 0 in1 in2 en lset vdd 0 amrix_seqwrap
+xseq clk pd in1 in2 en lset vdd 0 amrix_seqwrap
 
 * next stages: enable gates of amrix_in, set logic of amrix_bias
 cen en 0 5f
