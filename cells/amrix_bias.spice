@@ -85,11 +85,12 @@ xo2n set setb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xo2p set setb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * set shifter
-* Wide, a 1.08 V gate must beat the pmos at 3.6 V. The length is the 0.6 um for which the
-* 3.3 V rating holds, since the drains swing to VDDH.
-xsn1 xb set VSS VSS sg13_hv_nmos w=5.4u l=0.6u ng=1
+* Wide, a 1.08 V gate must beat the pmos at 3.6 V. The gate swings only the 1.2 V domain, so
+* the 3.3 V gate rating, given from 0.6 um, does not bind, and the 3.6 V on the drain is under
+* the 5.3 V least drain breakdown that the process specification gives at this 0.45 um length.
+xsn1 xb set VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 * as xsn1
-xsn2 x setb VSS VSS sg13_hv_nmos w=5.4u l=0.6u ng=1
+xsn2 x setb VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 * minimum, loses to the nmos at slow_cold
 xsp1 xb x VDDH VDDH sg13_hv_pmos w=0.3u l=0.5u ng=1
 * minimum

@@ -30,7 +30,6 @@ Block diagram
                 decode)  --CMDN--> amrix_nov --DNN--> amrix_ls --> amrix_drvn --GNN--+
                                    (leg N)    --UPBN-> amrix_ls --> amrix_drvp --GPN--+-- amrix_leg N --> OUTN
    IBIAS PD LSET --> amrix_bias --> NB, PB (delays), VB (shifter gates), SETHU, SETHD (presets)
-   VDD VDDH --> supply monitor (in amrix_bias) --> forced SETHU, then SETHD, and VLOW to the sequencer reset
    CLK PD IN1 IN2 --> clock gate --> amrix_seq --> EN, LSET
                       amrix_core = 2 x amrix_nov + 4 x amrix_ls with their MIM capacitors
 
@@ -41,9 +40,7 @@ with a dead time between them, set by a current-starved timer on a MIM
 capacitor. Four capacitively coupled level shifters carry the commands to the
 3.3 V domain, where tapered pre-drivers drive the gates of the bridge. The
 sequencer holds EN low through power-down and the wake-up, presets the shifters
-with LSET, and refreshes them after every burst. The supply monitor, part of
-amrix_bias in the 3.3 V domain and without bias, forces the safe state while a
-supply is absent.
+with LSET, and refreshes them after every burst.
 
 Pins
 ----
@@ -242,38 +239,12 @@ come up and go down in either order with PD held high, and the macro is
 released only once both are within range. The wake-up then runs as after any
 power-down.
 
-The supply monitor is a safety net for supply loss when that rule is broken.
-It is built from thick-oxide devices only and needs no bias. It forces the
-safe state while VDD is below about 0.7 V, and while VDDH is below about 2.5 V
-or has been above it for less than about 1 us. It turns the pull-ups off
-first and the pull-downs on at least 5 ns later, by a delay of its own, so a
-supply lost in the middle of a pulse ends the pulse without both switches of a
-leg conducting. The sequencer is reset by PD or by the monitor's VDD-low, so
-every return of VDD runs the wake-up. A VDDH dip alone needs no sequencer
-action, because the forced state is the rest state, which the next command
-leaves normally. The monitor's thresholds lie well below the supply ranges, so
-it detects loss and not a brown-out within the range:
-
-========= ============= ============== ========================= ======================
-Corner    VDD threshold VDDH threshold Hold after VDDH is good   Pull-ups to pull-downs
-========= ============= ============== ========================= ======================
-tt        0.60 V        2.33 V         1.11 us                   11.1 ns
-slow      0.58 V        1.96 V         1.76 us                   17.7 ns
-fast      0.58 V        2.53 V         0.77 us                   7.9 ns
-slow_cold 0.68 V        2.07 V         1.05 us                   10.5 ns
-========= ============= ============== ========================= ======================
-
-The thresholds are read on supply falls of 3 us, in the monitor block
-testbench (``signoff sim signoff/amrix.toml mon --corner CORNER --samples 0``,
-schematic) on the circuit of commit c3b5fc0. A VDDH fall faster than about
-1 V in 100 ns is caught at once by a separate dip detector. The monitor draws
-72 nA at the fast corner and 85 C.
-
-The outputs are not held within 50 mV of ground while VDDH itself rises or
-falls within 100 ns, because below about 1.3 V of VDDH no device of the bridge
-can conduct and the pull-ups' drain junctions couple VDDH into both outputs:
-the supply testbench sees 126 to 148 mV on such a rise and -66 mV left after
-such a fall. This is an open item.
+Nothing in the 3.3 V domain resets the shifter latches when this rule is
+broken. A VDDH ramp with VDD up and PD low can leave the shifter outputs low,
+both pull-ups on and both terminals at VDDH until the first command, and a VDD
+lost during a pulse leaves the pull-up on with PD unable to act. A supply
+monitor in the 3.3 V domain, which would force the safe state while a supply is
+absent, is not built yet.
 
 Balanced slew rate
 ------------------

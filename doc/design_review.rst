@@ -207,7 +207,8 @@ or run that covers it. "Not built yet" marks a fix that is later work.
      - The pd_current row with the synthesised sequencer at transistor level
        decides. It met its limit with the sequencer's supply and flip-flops
        kept in power-down.
-     - pd_current row (power bench at fast and 85 C).
+     - pd_current row (power bench at fast and 85 C), with the zero-interval
+       delays in; the monitor is not built yet (DR25).
    * - DR22
      - The logic bench has no corner, and its narrowest command must stay
        above the worst dead time of 5 ns.
@@ -245,10 +246,11 @@ or run that covers it. "Not built yet" marks a fix that is later work.
        while a supply is absent, the sequencer is reset by the monitor's
        VDD-low as well as by PD, and the datasheet requires PD high while a
        supply is outside its range.
-     - supply bench, cases (a) to (e); own rows on supply_quiet_mv,
+     - Not built yet. The first monitor left the whole circuit's operating
+       point undefined on mismatch samples and was taken out (Amrix design
+       failures, Supply monitor). The supply testbench with cases (a) to (e)
+       is written and waits for it, with rows on supply_quiet_mv,
        supply_release_ns, supply_pulses and dead_ns at every corner.
-       supply_quiet_mv is not met on 100 ns VDDH edges and stands in the open
-       items (Amrix design failures, Outputs follow VDDH while it is low).
    * - DR26
      - Each trailing edge dips the idle terminal to -0.95 V at fast, so the
        idle pull-down sees 4.55 V from gate to drain and the idle pull-up
@@ -284,7 +286,8 @@ or run that covers it. "Not built yet" marks a fix that is later work.
      - The monitor drives its own forcing through unstarved devices, the
        pull-ups off first and the pull-downs on at least 5 ns later, with no
        bias.
-     - supply bench, dead_ns in cases (d) and (e).
+     - Not built yet (the monitor of DR25); the supply testbench's dead_ns in
+       cases (d) and (e) is to cover it.
    * - DR30
      - A zero interval timed from the gated command lets the first pulse after
        EN pass whole and shortens every later one, so the first pulse is
@@ -299,8 +302,8 @@ or run that covers it. "Not built yet" marks a fix that is later work.
      - serious
      - The monitor detects supply loss only, as a safety net, and the
        datasheet requires PD high whenever a supply is outside its range.
-     - supply bench, cases (a) and (b) with PD high; Amrix datasheet,
-       Power-up and supply loss.
+     - Amrix datasheet, Power-up and supply loss; the monitor is not built
+       yet (DR25).
    * - DR32
      - Two direct swaps in the burst bench would add about 17 % to each of the
        124 burst runs.
@@ -315,7 +318,8 @@ or run that covers it. "Not built yet" marks a fix that is later work.
        is not in the figure either.
      - minor
      - The monitor's loads are kept to tens of nA, and pd_current decides.
-     - pd_current row (power bench at fast and 85 C).
+     - pd_current row (power bench at fast and 85 C), with the zero-interval
+       delays in; the monitor is not built yet (DR25).
    * - DR34
      - In the eight-channel array, one DLL phase for a command's start and end
        gives widths in whole clocks only.

@@ -284,6 +284,10 @@ Wake run at slow stopped at the first PD release
 Supply monitor
 --------------
 
+The first supply monitor, built into amrix_bias at commit c3b5fc0, was taken
+out again (Operating point lost at the monitor's peak hold, below). These
+entries record what its design met, for the next one.
+
 Forced SETHU passed on to SETHD
    With the monitor acting on the SETHU driver alone, the existing chain took
    SETHD two small inverters after SETHU, 0.3 to 0.5 ns, so a loss in a pulse
@@ -345,13 +349,17 @@ Operating point lost at the monitor's peak hold
    tt samples 4, 11, 17 and 24 and of slow stopped at the initial time point,
    after gmin and source stepping had failed. The dip detector's peak-hold
    node (hpk) is tied only to a diode-connected pmos and a capacitor, so at DC
-   it is set by junction and subthreshold currents alone. With a 1 Tohm
-   resistor on that node alone, sample 4's operating point converged at once,
-   and an off nmos there did not help. Every node now has a 1 Tohm shunt
-   (option rshunt in signoff/amrix.toml, as the core's configuration already
-   had), with which all five converged, sample 17 through the transient
-   operating point. A bleed of its own on the peak-hold node, a kit device
-   that sets a defined droop, is the fix in the circuit and is not built.
+   it is set by junction and subthreshold currents alone. A 1 Tohm resistor
+   on that node alone let sample 4's operating point converge at once, and an
+   off nmos there did not help. With a 1 Tohm shunt on every node (rshunt) the
+   CI run of commit f425c35 still stopped at tt sample 4, naming the VDD
+   detector's node vlo, and the core testbench, which carries the bias block,
+   lost its operating point on most samples at tt and slow. A 0.3/600 um nmos
+   on VDD from hpk to ground made 27 of 30 tt burst samples converge directly
+   but left three that failed. The monitor was therefore taken out, with its
+   VLOW port and the sequencer's reset gate, and the supply testbench waits
+   for a monitor whose every node has a defined operating point. The lengthened
+   set shifter of the bias block stayed.
 
 VDD-low asserted while VDDH is absent
    The VDD-low flag comes from the monitor's VDD-good signal, which reads low
@@ -385,8 +393,8 @@ Outputs follow VDDH while it is low
    134 mV at VDDH of 1.3 V, and after each VDDH fall to 0 V they were left at
    -66 mV. The pull-up's drain junction couples VDDH into each output while
    VDDH is below the threshold of the pull-downs and the pre-drivers, and
-   nothing conducts then. A 1 us ramp still gave 93 mV and -56 mV. It is not
-   fixed, so supply_quiet_mv misses its 50 mV at every corner (126 to 148 mV)
-   and stands in the open items. A weak pull-down on each output that conducts
-   at low VDDH, or a least rise time of VDDH stated in the datasheet and held
-   by the testbench, is the next step.
+   nothing conducts then. A 1 us ramp still gave 93 mV and -56 mV. With that
+   monitor supply_quiet_mv missed its 50 mV at every corner (126 to 148 mV).
+   A weak pull-down on each output that conducts at low VDDH, or a least rise
+   time of VDDH stated in the datasheet and held by the testbench, is for the
+   next monitor.

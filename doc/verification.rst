@@ -84,9 +84,10 @@ a release is also within 1 ns of the steady width.
        supply_release_ns (in (d) and (e), from the supply falling below the
        monitor's level until both outputs are within 50 mV of ground),
        supply_pulses, dead_ns
-     - own rows at every corner: supply_quiet_mv at most 50 mV,
-       supply_release_ns at most 200 ns, every pulse correct, dead_ns at
-       least 0
+     - none yet. The testbench is in no configuration until a supply
+       monitor is built (signoff/pending, monitor). Its rows are to be
+       supply_quiet_mv at most 50 mV, supply_release_ns at most 200 ns, every
+       pulse correct and dead_ns at least 0, at every corner.
    * - power
      - benches/power.sp
      - 1 us of power-down with CLK running, release, 1.5 us idle. The
@@ -153,13 +154,6 @@ a release is also within 1 ns of the steady width.
        delays, gate edges and skew, a leg's on-resistance, edges and skew, and
        the EN and LSET timing of wake-up and refresh
      - block budget rows only
-   * - mon
-     - benches/blocks/mon.sp
-     - amrix_bias with the extracted core as its load, PD and LSET low, VDDH
-       ramped up slowly and then VDD ramped down and back
-     - mon_vdd_v and mon_vddh_v (thresholds), mon_hold_us (hold after VDDH
-       is good), mon_force_ns (SETHU to SETHD when forcing)
-     - none
    * - runt
      - benches/blocks/runt.sp
      - The extracted core with the bias, pre-drivers and bridge gates, and
@@ -171,16 +165,14 @@ The block testbenches carry no row of either configuration, so CI does not
 run them. ``make blocks`` runs them at the four corners, and ``make crossed``
 at the crossings of process, supplies, temperature and passives that the
 corners leave out, where each block is held to its own budget. The input
-stage's t_zero and the monitor's thresholds are therefore shown in the Amrix
-datasheet from block runs, not from CI.
+stage's t_zero is therefore shown in the Amrix datasheet from block runs, not
+from CI.
 
 Simulator options
 -----------------
 
 The options of ``signoff/amrix.toml`` are ``method=gear reltol=5e-4
-abstol=1e-12 vntol=1e-6 chgtol=5e-15 xtrtol=10 rshunt=1e12``. The 1 Tohm shunt
-on every node gives the supply monitor's peak-hold node a defined operating
-point (Amrix design failures, Operating point lost at the monitor's peak hold). The rule is 20 ps on the
+abstol=1e-12 vntol=1e-6 chgtol=5e-15 xtrtol=10``. The rule is 20 ps on the
 width difference and on each leg's edge times against a fine run (reltol 1e-4,
 chgtol 1e-15) on the same samples, because a simulation error that differs
 between the legs reads as mismatch. ``make accuracy`` runs eight mismatch

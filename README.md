@@ -20,7 +20,6 @@ capacitor ratio makes its rising and falling delays equal.
              (gates, zero interval,  (dead time)       (1.2 V to 3.3 V)  (pre-drivers)               (H-bridge)
               RTZ decode)
  IBIAS PD LSET --> amrix_bias --> NB, PB (delays), VB (shifter gates), SETHU, SETHD (presets)
- VDD VDDH --> supply monitor (in amrix_bias) --> safe state while a supply is absent, sequencer reset on VDD-low
  CLK PD IN1 IN2 --> clock gate --> amrix_seq (SystemVerilog) --> EN, LSET
  amrix_core = 2 x amrix_nov + 4 x amrix_ls with their MIM capacitors, drawn as one matched core
 ```
@@ -75,6 +74,7 @@ Run: CI run of commit 80bacde, runs/signoff-values.csv.
 `signoff/pending` lists the rows that are not met and the parts that are not
 built, and CI prints it. Beyond it, these points are known to be open:
 
+- No supply monitor is built, so PD must be high whenever a supply is outside its range. The first monitor left the whole circuit's operating point undefined on mismatch samples and was taken out, and the supply testbench (benches/supply.sp) with its rows waits for the next one.
 - The bridge is not redesigned yet, so stress_v and vout_min_v are printed for information only. The package testbench and the separate bridge ground (VSSH) come with that redesign.
 - Only the core is drawn. The bridge, with the legs' fingers interleaved, and the rest of the channel are not, and the core's two legs are translated copies whose gradient offset no row sees.
 - The eight-channel array is later work.
