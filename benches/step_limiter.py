@@ -15,9 +15,9 @@ short step.
 The delayed power-down of the bias block trips in the same way, when its ramp reaches the
 inverter threshold about 30 to 65 ns after PD rises (fast to slow_cold), so a row of windows 0.9 ns
 apart covers 20 to 90 ns after each rising edge of PD. Their sum is almost flat and lacks the
-curvature of a single window, so the row has a carrier of its own at 450 MHz. A release of PD also
-gets a window 0.5 ns after its edge, where the bias, the presets and the sequencer's reset all move
-and a wake run at slow once stopped.
+curvature of a single window, so the row has a carrier of its own at 450 MHz. Each edge of PD also
+gets a window 0.5 ns after it, where the bias, the presets, EN and the zero-interval holds all move:
+a wake run at slow once stopped there at a release, and a burst run at a rise.
 
 In the burst testbench, whose leg-to-leg figures must agree with a fine run within 20 ps, a second
 row covers 0 to 20 ns after each edge of the standard burst, where the shifters, the pre-drivers and
@@ -53,7 +53,7 @@ TESTBENCHES = {
 CENTRE_NS, SIGMA_NS, CARRIER_HZ = 4.0, 0.45, 170e6
 POWER_DOWN, POWER_DOWN_NS, ROW_CARRIER_HZ = "vpd", (20.0, 90.0), 450e6
 EDGE_NS, EDGE_CARRIER_HZ = (0.0, 20.0), 225e6
-RELEASE_NS = 0.5
+PD_EDGE_NS = 0.5
 UNITS = {"n": 1.0, "u": 1e3, "p": 1e-3}
 
 
@@ -156,8 +156,8 @@ def limiter(text, sources, power_down=POWER_DOWN, edge_sources=()):
             centres.add(round(edge + CENTRE_NS, 3))
             if name == power_down and rising:
                 row.update(row_after(edge, POWER_DOWN_NS))
-            if name == power_down and not rising:
-                centres.add(round(edge + RELEASE_NS, 3))
+            if name == power_down:
+                centres.add(round(edge + PD_EDGE_NS, 3))
             if name in edge_sources:
                 edge_row.update(row_after(edge, EDGE_NS))
     if not centres:

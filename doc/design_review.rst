@@ -330,8 +330,12 @@ or run that covers it. "Not built yet" marks a fix that is later work.
      - xsn1 and xsn2 of amrix_bias's set shifter are HV NMOS of 0.45 um whose
        drains swing to 3.6 V, while the 3.3 V rating holds from 0.6 um.
      - minor
-     - Both lengthened to 0.6 um and widened from 4 to 5.4 um, so that a
-       1.08 V gate still beats the latch pmos at 3.6 V.
+     - Kept at 0.45 um, with the reason beside the devices. Their gates swing
+       only the 1.2 V domain, so the 3.3 V gate rating, given from 0.6 um,
+       does not bind, and 3.6 V on the drain is under the 5.3 V least drain
+       breakdown that the process specification gives at 0.45 um. A version at
+       5.4/0.6 um held PD to SETHD at 52.6 ns at slow_cold but stopped a core
+       testbench run at fast (Amrix design failures, Set shifter at 0.6 um).
      - bias block bench (pd_to_sethu_ns, pd_to_sethd_ns) at every corner.
    * - DR36
      - The two legs of the drawn core are translated copies about 94 um apart,

@@ -260,6 +260,14 @@ Burst run stopped at the zero-interval trip
    input are both low, so the trip is no longer regenerative and the ramp
    still has a defined level in power-down, when NB is off.
 
+Burst run stopped at a rise of PD
+   In the CI run of commit fabfe83 the burst run of tt sample 25 stopped with
+   'timestep too small' at 3079.96 ns, 0.46 ns into the rise of PD in the
+   bad-input phase, where EN falls and the zero-interval holds pull both ramps
+   low. The limiter had a window 0.5 ns after a release of PD but none after a
+   rise. With one there too the same run ran through (16 pulses, width
+   difference -0.012 ns), and every edge of PD now gets one.
+
 First pulse of a 50 % release rejected as too long
    After a zero interval every pulse of a 50 % burst starts from what the
    opposite one left (8 % of VDDH at slow and 2.6 % at fast when the arriving
@@ -358,8 +366,17 @@ Operating point lost at the monitor's peak hold
    on VDD from hpk to ground made 27 of 30 tt burst samples converge directly
    but left three that failed. The monitor was therefore taken out, with its
    VLOW port and the sequencer's reset gate, and the supply testbench waits
-   for a monitor whose every node has a defined operating point. The lengthened
-   set shifter of the bias block stayed.
+   for a monitor whose every node has a defined operating point.
+
+Set shifter at 0.6 um
+   The bias block's set shifter nmos (xsn1, xsn2) were lengthened from 0.45 to
+   0.6 um and widened from 4 to 5.4 um, which kept PD to SETHD at 52.6 ns at
+   slow_cold. In the CI run of commit a70c1bd the core testbench's fast sample
+   9 then stopped with 'timestep too small' at 250.4 ns, at a command edge,
+   naming the testbench's reference mirror (pref), and the same deck with the
+   0.45 um devices ran through. Both were put back at 0.45 um, where their
+   rating holds because the gates swing only 1.2 V and the drains stay under
+   the least drain breakdown given at that length.
 
 VDD-low asserted while VDDH is absent
    The VDD-low flag comes from the monitor's VDD-good signal, which reads low

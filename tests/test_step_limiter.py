@@ -97,7 +97,7 @@ def test_sources_without_the_power_down_fail(tmp_path):
 def test_known_windows(tmp_path):
     # pulse edges start at 10 and 110 and its falls at 31 and 131, the pwl's edges at 50 and 60
     # and power-down's at 5; constant sources give none, and every window is centred 4 ns later,
-    # with one more 0.5 ns after power-down's release
+    # with one more 0.5 ns after each edge of power-down
     result, out = one(tmp_path, SMALL)
     assert result.returncode == 0, result.stderr
     text = out.read_text()
@@ -110,13 +110,13 @@ def test_known_windows(tmp_path):
 
 
 def test_rising_power_down_gets_a_row(tmp_path):
-    # power-down rises at 100 ns: a window at 104 like any edge, but none at 100.5 as after its
-    # release at 5 ns, and a row from 120 to 190.2 ns
+    # power-down rises at 100 ns: windows at 100.5 and 104 as after its release at 5 ns, and a
+    # row from 120 to 190.2 ns
     # every 0.9 ns on its own 450 MHz carrier
     result, out = one(tmp_path, SMALL.replace("pwl(0 1 5n 1 6n 0)", "pwl(0 1 5n 1 6n 0 100n 0 101n 1)"))
     assert result.returncode == 0, result.stderr
     text = out.read_text()
-    assert window_centres(text) == [5.5, 9, 14, 35, 54, 64, 104, 114, 135]
+    assert window_centres(text) == [5.5, 9, 14, 35, 54, 64, 100.5, 104, 114, 135]
     row = window_centres(text, "limitpd")
     assert row == pytest.approx([120 + 0.9 * k for k in range(79)])
     assert "blimitpds limitpds 0 v=sin(2*pi*450meg*time)*limitpd_window(time)" in text

@@ -72,7 +72,7 @@ Run: CI run of commit 80bacde, runs/signoff-values.csv.
 ## Open items
 
 `signoff/pending` lists the rows that are not met and the parts that are not
-built, and CI prints it. Beyond it, these points are known to be open:
+built, and CI prints it. The open points are:
 
 - No supply monitor is built, so PD must be high whenever a supply is outside its range. The first monitor left the whole circuit's operating point undefined on mismatch samples and was taken out, and the supply testbench (benches/supply.sp) with its rows waits for the next one.
 - The bridge is not redesigned yet, so stress_v and vout_min_v are printed for information only. The package testbench and the separate bridge ground (VSSH) come with that redesign.
