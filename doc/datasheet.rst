@@ -176,8 +176,9 @@ slow_cold 12.91 ns      12.91 ns
 ========= ============= =============
 
 These are schematic figures of the input block testbench (``signoff sim
-signoff/amrix.toml input --corner CORNER --samples 0``) on the circuit of
-commit c3b5fc0. Without it, a pulse that follows the opposite
+signoff/amrix.toml input --corner CORNER --samples 0``), run on the working
+tree that became commit c3b5fc0. The input stage and the bias mirror that
+feeds it are unchanged since. Without it, a pulse that follows the opposite
 one directly (IN2 rising as IN1 falls) would turn one leg's pull-down and the
 other leg's pull-up on together while the element still holds VDDH, and throw
 both outputs past the rails. The standard burst, with 28.6 ns between opposite

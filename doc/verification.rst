@@ -570,7 +570,7 @@ Run time
 
 Almost all of a CI run is burst-length simulation: the 124 burst runs of the
 function and mismatch rows, whose count is fixed by the rows' samples and
-corners, four wake runs, four supply runs, four refresh runs, two power runs,
+corners, four wake runs, four refresh runs, two power runs,
 eight model runs (four of them under the pull-up fault) and the faults' power
 and logic reruns. The core's configuration adds its 120 short runs, DRC, LVS
 and extraction. The sequencer's flow takes about 92 s on one core, and ``make
@@ -578,23 +578,33 @@ seq-netlist`` about 4 s. The power testbench, with the sequencer in kit cells,
 takes about five times as long as with the co-simulated sequencer. The
 specification aims CI at 30 minutes, which the recorded run below exceeds.
 
-The table below gives the last recorded CI run and leaves the column of the
-final CI run to be filled from that run. Both run ``.ci/run`` with an empty
-HOME and CI=true in a clean clone on the 8-core machine, with both
+The last complete CI run on record is that of commit 80bacde, with ``.ci/run``
+and an empty HOME in a clean clone on the 8-core machine and both
 configurations at once. The summed run time is taken from each run's deck to
 its last file.
 
-=============================================== ============================== =============================
-Figure                                          CI run of commit 80bacde       Final CI run
-=============================================== ============================== =============================
-Wall time                                       45 min 10 s                    to be filled
-``make check``                                  2,709 s                        to be filled
-CPU time                                        334 min                        to be filled
-Summed run time of the 124 burst runs           301 of about 388 min (78 %)    to be filled
-Burst run, mean and longest                     146 s, 334 s                   to be filled
-The core's 120 runs                             54 min (27 s each)             to be filled
-Wake, refresh, power, model and flow runs       about 25 min                   to be filled
-Supply runs                                     not in that run                to be filled
-Faults of ``signoff/amrix.toml``                188 s                          to be filled
-Verdicts                                        SIGNOFF PASS, both             to be filled
-=============================================== ============================== =============================
+=============================================== ==============================
+Figure                                          CI run of commit 80bacde
+=============================================== ==============================
+Wall time                                       45 min 10 s
+``make check``                                  2,709 s
+CPU time                                        334 min
+Summed run time of the 124 burst runs           301 of about 388 min (78 %)
+Burst run, mean and longest                     146 s, 334 s
+The core's 120 runs                             54 min (27 s each)
+Wake, refresh, power, model and flow runs       about 25 min
+Faults of ``signoff/amrix.toml``                188 s
+Verdicts                                        SIGNOFF PASS, both
+=============================================== ==============================
+
+The CI run of commit fabfe83, in the same way, was not complete when this was
+written. In it ``signoff/amrix_core.toml`` ended SIGNOFF PASS, its 120 runs
+summing 64 min (32 s each, 50 s at most), and the first 77 burst runs took
+239 s each on average and 524 s at most. At that rate the 124 burst runs alone
+sum to about 490 minutes, more than 60 minutes of wall time on 8 cores. How
+much of the rise is the machine's own speed, which has varied by a factor of
+two to three between days, and how much the burst limiter's edge row (13 %
+more time points in the accuracy runs) was not separated. That run also
+stopped at tt sample 25 (Amrix design failures, Burst run stopped at a rise of
+PD), so it cannot pass. The limiter that lets that sample run through is in
+the next commit, whose whole CI run was not made.
