@@ -135,14 +135,10 @@ Least gap between a leg's pull-up and pull-down with commands across the refresh
 Output excursions that no command asked for, commands across the refresh                                                     0             0               0              0                0               extracted core
 Model rise time, 10 to 90 %                                                                                             ns   at most 12    5.9             8.29           4.64             5.97            model
 Model fall time, 90 to 10 %                                                                                             ns   at most 12    5.8             7.9            4.74             5.62            model
+Highest output above VDDH over the wake testbench, direct swaps of polarity and 50 % duty included                      V    at most 0.3   not yet run     not yet run    not yet run      not yet run     extracted core
 Leg N minus leg P delay of the extracted core, command to shifter output, the larger of the two edges, mean +/- 3 sigma ns   -0.29 to 0.29 not yet run     not yet run    not yet run      not yet run     extracted core
 Largest voltage between two terminals of an HV device of the bridge or pre-drivers                                      V                  not yet run     not yet run    not yet run      not yet run     extracted core, for information
 Lowest output voltage                                                                                                   V                  not yet run     not yet run    not yet run      not yet run     extracted core, for information
-Zero interval between opposite commands (t_zero)                                                                        ns                 not yet run     not yet run    not yet run      not yet run     schematic, input block testbench
-Supply monitor VDD threshold (mon_vdd_v)                                                                                V                  not yet run     not yet run    not yet run      not yet run     schematic, monitor block testbench
-Supply monitor VDDH threshold (mon_vddh_v)                                                                              V                  not yet run     not yet run    not yet run      not yet run     schematic, monitor block testbench
-Supply monitor hold after VDDH is good (mon_hold_us)                                                                    us                 not yet run     not yet run    not yet run      not yet run     schematic, monitor block testbench
-Supply monitor delay from SETHU to SETHD when forcing (mon_force_ns)                                                    ns                 not yet run     not yet run    not yet run      not yet run     schematic, monitor block testbench
 ======================================================================================================================= ==== ============= =============== ============== ================ =============== ======================================
 
 .. end of electrical table

@@ -63,6 +63,7 @@ Run: CI run of commit 80bacde, runs/signoff-values.csv.
 | Output excursions that no command asked for, commands across the refresh | 0 | 0 | every corner | extracted core |
 | Model rise time, 10 to 90 %, ns | at most 12 | 8.29 | slow | model |
 | Model fall time, 90 to 10 %, ns | at most 12 | 7.9 | slow | model |
+| Highest output above VDDH over the wake testbench, direct swaps of polarity and 50 % duty included, V | at most 0.3 | not yet run | every corner | extracted core |
 | Leg N minus leg P delay of the extracted core, command to shifter output, the larger of the two edges, mean +/- 3 sigma, ns | -0.29 to 0.29 | not yet run | every corner | extracted core |
 | Largest voltage between two terminals of an HV device of the bridge or pre-drivers, V | for information | not yet run | every corner | extracted core |
 | Lowest output voltage, V | for information | not yet run | every corner | extracted core |
