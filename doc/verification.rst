@@ -597,14 +597,17 @@ Faults of ``signoff/amrix.toml``                188 s
 Verdicts                                        SIGNOFF PASS, both
 =============================================== ==============================
 
-The CI run of commit fabfe83, in the same way, was not complete when this was
-written. In it ``signoff/amrix_core.toml`` ended SIGNOFF PASS, its 120 runs
-summing 64 min (32 s each, 50 s at most), and the first 77 burst runs took
-239 s each on average and 524 s at most. At that rate the 124 burst runs alone
-sum to about 490 minutes, more than 60 minutes of wall time on 8 cores. How
-much of the rise is the machine's own speed, which has varied by a factor of
-two to three between days, and how much the burst limiter's edge row (13 %
-more time points in the accuracy runs) was not separated. That run also
-stopped at tt sample 25 (Amrix design failures, Burst run stopped at a rise of
-PD), so it cannot pass. The limiter that lets that sample run through is in
-the next commit, whose whole CI run was not made.
+The CI run of commit fabfe83, made in the same way, took 76 min (4,551 s) of
+wall time and about 576 CPU minutes. ``signoff/amrix_core.toml`` ended SIGNOFF
+PASS, its 120 runs summing 64 min (32 s each, 50 s at most). ``signoff/amrix.toml``
+ended SIGNOFF FAIL: 22 of its 26 rows were met, vout_over among them (at most
+0.0009 V, at fast), and so were the three faults, but the burst runs of tt
+sample 25 and fast samples 25 and 30 stopped (Amrix design failures, Burst run
+stopped at a rise of PD), so hd2, srdp, width_match and no_shoot_through had
+no value at those samples. The burst runs took about 239 s each against 146 s
+in the run of 80bacde. How much of that is the machine's own speed, which has
+varied by a factor of two to three between days, and how much the burst
+limiter's edge row (13 % more time points in the accuracy runs), was not
+separated. The limiter of the next commit lets tt sample 25 run through; the
+two fast samples are not cured, and no whole CI run of the last commit was
+made.
