@@ -9,7 +9,6 @@ import numpy as np
 COLUMNS = ("time", "outp", "outn", "in1", "in2", "pd", "en", "gpp", "gnp", "gpn", "gnn", "vddh")
 CORE_COLUMNS = ("time", "cmdp", "cmdn", "hupbp", "hupbn", "hdnp", "hdnn", "vdd", "vddh")
 RUNT_COLUMNS = ("time", "cmd", "gp", "gn", "vddh")
-SUPPLY_COLUMNS = COLUMNS + ("vdd",)
 # the pre-drivers with the bridge gate that each drives
 DRIVERS = (("drvpp", "gpp"), ("drvnp", "gnp"), ("drvpn", "gpn"), ("drvnn", "gnn"))
 STAGES = ("in", "n1", "n2", "n3")
@@ -601,107 +600,6 @@ def measure_runt(table, start, pitch, count):
     return {"runt_dead_ns": min(gaps) * 1e9, "runt_pulses": pulses, "runt_held": held}
 
 
-# supply sequencing and loss
-
-GOOD_SHARE = 0.9
-MONITOR_VDD_V = 0.7
-MONITOR_VDDH_V = 2.5
-RELEASED_V = 0.05
-
-
-def bad_intervals(t, vdd, vddh):
-    """Spans where a supply is below GOOD_SHARE of its full level, the highest that the run reaches."""
-    shortfall = GOOD_SHARE - np.minimum(vdd / np.max(vdd), vddh / np.max(vddh))
-    return intervals_above(t, shortfall, 0.0)
-
-
-def command_intervals(t, in1, in2):
-    commands = [(+1, start, end) for start, end in intervals_above(t, in1, LOGIC_V)]
-    commands += [(-1, start, end) for start, end in intervals_above(t, in2, LOGIC_V)]
-    return sorted(commands, key=lambda command: command[1])
-
-
-def release_time(t, table, start, end):
-    """Time from start until both outputs stay within RELEASED_V of ground up to end, or None when
-    they are still out at end."""
-    out = np.maximum(np.abs(table["outp"]), np.abs(table["outn"]))
-    if np.interp(end, t, out) > RELEASED_V:
-        return None
-    outside = np.nonzero((t >= start) & (t <= end) & (out > RELEASED_V))[0]
-    if not outside.size:
-        return 0.0
-    last = int(outside[-1])
-    settled = crossings(t[last:last + 2], out[last:last + 2], RELEASED_V, -1)
-    return (settled[0] if settled.size else t[last + 1]) - start
-
-
-def measure_supply(table):
-    t = table["time"]
-    vdd, vddh = table["vdd"], table["vddh"]
-    vddh_level = float(np.max(vddh))
-    pulses = find_pulses(t, table["outp"] - table["outn"], vddh_level)
-    commands = command_intervals(t, table["in1"], table["in2"])
-    losses = bad_intervals(t, vdd, vddh)
-    if not losses:
-        raise MeasureError("neither supply is ever below its good level")
-    figures = {}
-
-    # A loss that finds a command running is one in a pulse, (d) or (e). The others are the
-    # power-ups and the ramp, (a) to (c).
-    quiet, releases, cut = [], [], []
-    for start, end in losses:
-        running = [command for command in commands if command[1] <= start <= command[2]]
-        if not running:
-            first = first_after(np.array([command[1] for command in commands]), end)
-            quiet.append((start, t[-1] if first is None else first))
-            continue
-        cut += running
-        for supply, level in ((vdd, MONITOR_VDD_V), (vddh, MONITOR_VDDH_V)):
-            falls = crossings(t, supply, level, -1)
-            falls = falls[(falls >= start) & (falls <= end)]
-            if not falls.size:
-                continue
-            returns = first_after(crossings(t, supply, level, +1), falls[0])
-            limit = end if returns is None else returns
-            release = release_time(t, table, falls[0], limit)
-            if release is None:
-                note(f"the outputs are not released before the supply returns at {limit * 1e9:.1f} ns")
-                release = limit - falls[0]
-            releases.append(release)
-
-    if not quiet:
-        note("no power-up or ramp without a command, so supply_quiet_mv is left out")
-    else:
-        figures["supply_quiet_mv"] = 1000 * max(largest_output(table, start, end) for start, end in quiet)
-    if not releases:
-        note("no supply falls below the monitor's level in a pulse, so supply_release_ns is left out")
-    else:
-        figures["supply_release_ns"] = max(releases) * 1e9
-
-    # commands with both supplies good from their start to the end of their tail
-    windows = command_windows(t, table["in1"], table["in2"], table["en"])
-    counted = [command for command in commands if command not in cut and not any(
-        start <= command[2] + WINDOW_TAIL_S and command[1] <= end for start, end in losses)]
-    correct = correct_commands(counted, windows, pulses, vddh_level)
-
-    # a pulse that a loss cuts starts in its command and ends when the monitor acts
-    unexpected = 0
-    for pulse in pulses:
-        if any(belongs(pulse, window) for window in windows):
-            continue
-        if any(polarity == pulse.polarity and start <= pulse.start <= end for polarity, start, end in cut):
-            continue
-        unexpected += 1
-        note(f"unexpected {'positive' if pulse.polarity > 0 else 'negative'} excursion"
-             f" from {pulse.start * 1e9:.1f} to {pulse.end * 1e9:.1f} ns")
-    figures["supply_pulses"] = correct - unexpected
-
-    dead = dead_figure(table)
-    if dead is not None:
-        figures["dead_ns"] = dead * 1e9
-    return figures
-
-
 # command line
 
 def table_path(name, default):
@@ -733,12 +631,10 @@ def main(argv=None):
     runt.add_argument("--pitch", type=float, required=True, help="window length, s")
     runt.add_argument("--count", type=int, required=True, help="number of windows")
     runt.add_argument("--file")
-    supply = modes.add_parser("supply")
-    supply.add_argument("--file")
     arguments = parser.parse_args(argv)
 
     try:
-        columns = {"core": CORE_COLUMNS, "runt": RUNT_COLUMNS, "supply": SUPPLY_COLUMNS, "burst": STRESS_COLUMNS}.get(arguments.mode, COLUMNS)
+        columns = {"core": CORE_COLUMNS, "runt": RUNT_COLUMNS, "burst": STRESS_COLUMNS}.get(arguments.mode, COLUMNS)
         table = read_table(table_path(arguments.file, f"{arguments.mode}.dat"), columns)
         if arguments.mode == "core":
             figures = measure_core(table, arguments.start)
@@ -748,8 +644,6 @@ def main(argv=None):
             figures = measure_burst(table, arguments.start, arguments.period)
         elif arguments.mode == "wake":
             figures = measure_wake(table)
-        elif arguments.mode == "supply":
-            figures = measure_supply(table)
         else:
             figures = measure_refresh(table)
     except MeasureError as error:

@@ -48,7 +48,6 @@ TESTBENCHES = {
     "wake": (("vin1a", "vin2a", "vin1b", "vin2b", "vin1c", "vin2c", "vpd"), "vpd", ()),
     "core": (("vcmdp", "vcmdn", "vlset"), "", ()),
     "model": (("vin1", "vin2", "vpd"), "vpd", ()),
-    "supply": (("vin1", "vin2", "vpd"), "vpd", ()),
 }
 CENTRE_NS, SIGMA_NS, CARRIER_HZ = 4.0, 0.45, 170e6
 POWER_DOWN, POWER_DOWN_NS, ROW_CARRIER_HZ = "vpd", (20.0, 90.0), 450e6

@@ -248,9 +248,10 @@ or run that covers it. "Not built yet" marks a fix that is later work.
        supply is outside its range.
      - Not built yet. The first monitor left the whole circuit's operating
        point undefined on mismatch samples and was taken out (Amrix design
-       failures, Supply monitor). The supply testbench with cases (a) to (e)
-       is written and waits for it, with rows on supply_quiet_mv,
-       supply_release_ns, supply_pulses and dead_ns at every corner.
+       failures, Supply monitor). Its supply testbench, with cases (a) to (e)
+       and rows on supply_quiet_mv, supply_release_ns, supply_pulses and
+       dead_ns at every corner, is to come back with the next monitor (it is
+       kept in commit c3b5fc0).
    * - DR26
      - Each trailing edge dips the idle terminal to -0.95 V at fast, so the
        idle pull-down sees 4.55 V from gate to drain and the idle pull-up

@@ -369,8 +369,9 @@ Operating point lost at the monitor's peak hold
    lost its operating point on most samples at tt and slow. A 0.3/600 um nmos
    on VDD from hpk to ground made 27 of 30 tt burst samples converge directly
    but left three that failed. The monitor was therefore taken out, with its
-   VLOW port and the sequencer's reset gate, and the supply testbench waits
-   for a monitor whose every node has a defined operating point.
+   VLOW port, the sequencer's reset gate and the supply testbench, all kept
+   in commit c3b5fc0 for a monitor whose every node has a defined operating
+   point.
 
 Set shifter at 0.6 um
    The bias block's set shifter nmos (xsn1, xsn2) were lengthened from 0.45 to

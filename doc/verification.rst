@@ -72,22 +72,6 @@ a release is also within 1 ns of the steady width.
        the first valid pulse), dead_ns, vout_over_v (highest output above
        VDDH over the run)
      - wake, quiet, own row vout_over_v at most 0.3 V at every corner
-   * - supply
-     - benches/supply.sp
-     - Five cases, each followed by a short burst. (a) VDD then VDDH and
-       (b) VDDH then VDD, both with PD high, then released. (c) A VDDH ramp
-       in 10 us with VDD up and PD low. (d) VDD to 0 V for 1 us in the middle
-       of a pulse. (e) VDDH dipping to 1.5 V for 1 us in the middle of a
-       pulse.
-     - supply_quiet_mv (largest output excursion in (a) to (c) while a supply
-       is below its good level and until the first command),
-       supply_release_ns (in (d) and (e), from the supply falling below the
-       monitor's level until both outputs are within 50 mV of ground),
-       supply_pulses, dead_ns
-     - none yet. The testbench is in no configuration until a supply
-       monitor is built (signoff/pending, monitor). Its rows are to be
-       supply_quiet_mv at most 50 mV, supply_release_ns at most 200 ns, every
-       pulse correct and dead_ns at least 0, at every corner.
    * - power
      - benches/power.sp
      - 1 us of power-down with CLK running, release, 1.5 us idle. The
@@ -260,7 +244,7 @@ tolerances.
 Step limiter
 ------------
 
-The burst, wake, core and supply testbenches and the model testbench's
+The burst, wake and core testbenches and the model testbench's
 whole-circuit deck hold a step limiter, because their command and power-down
 sources switch the dead-time timers. Each deck loads its limiter with
 one ``.include`` line of a generated file in ``benches/limiters/``.

@@ -75,7 +75,7 @@ Run: CI run of commit 80bacde, runs/signoff-values.csv.
 `signoff/pending` lists the rows that are not met and the parts that are not
 built, and CI prints it. The open points are:
 
-- No supply monitor is built, so PD must be high whenever a supply is outside its range. The first monitor left the whole circuit's operating point undefined on mismatch samples and was taken out, and the supply testbench (benches/supply.sp) with its rows waits for the next one.
+- No supply monitor is built, so PD must be high whenever a supply is outside its range. The first monitor left the whole circuit's operating point undefined on mismatch samples and was taken out with its supply testbench, both kept in commit c3b5fc0 for the next one.
 - The bridge is not redesigned yet, so stress_v and vout_min_v are printed for information only. The package testbench and the separate bridge ground (VSSH) come with that redesign.
 - Only the core is drawn. The bridge, with the legs' fingers interleaved, and the rest of the channel are not, and the core's two legs are translated copies whose gradient offset no row sees.
 - The eight-channel array is later work.
