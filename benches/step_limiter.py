@@ -14,18 +14,20 @@ short step.
 
 The delayed power-down of the bias block trips in the same way, when its ramp reaches the
 inverter threshold about 30 to 65 ns after PD rises (fast to slow_cold), so a row of windows 0.9 ns
-apart covers 20 to 90 ns after each rising edge of PD. Their sum is almost flat and lacks the
-curvature of a single window, so the row has a carrier of its own at 450 MHz. Each edge of PD also
-gets a window 0.5 ns after it, where the bias, the presets, EN and the zero-interval holds all move:
-a wake run at slow once stopped there at a release, and a burst run at a rise.
+apart covers 5 to 90 ns after each rising edge of PD. It starts at 5 ns rather than 20 since a burst
+run at fast stopped 15 ns after a rise. Their sum is almost flat and lacks the curvature of a single
+window, so the row has a carrier of its own at 450 MHz. Each edge of PD also gets a window 0.5 ns
+after it, where the bias, the presets, EN and the zero-interval holds all move: a wake run at slow
+once stopped there at a release, and a burst run at a rise.
 
 In the burst testbench, whose leg-to-leg figures must agree with a fine run within 20 ps, a second
-row covers 0 to 20 ns after each edge of the standard burst, where the shifters, the pre-drivers and
-the element's edge switch. At the burst's truncation-error factor (xtrtol 10) each leg's trailing
-edge otherwise came up to 47 ps later than in a fine run at slow, alike on both legs, and the
-leading edge up to 25 ps at slow_cold. Its 225 MHz carrier bounds the step less tightly than the
-timer windows, enough to meet the rule at about 16 % more time points, where an xtrtol of 3 met it
-at 55 % more (Amrix verification, Simulator options).
+row covers 0 to 20 ns after each command edge, where the shifters, the pre-drivers and the element's
+edge switch. At the burst's truncation-error factor (xtrtol 10) each leg's trailing edge otherwise
+came up to 47 ps later than in a fine run at slow, alike on both legs, and the leading edge up to
+25 ps at slow_cold. Its 225 MHz carrier bounds the step less tightly than the timer windows, enough
+to meet the rule at about 13 % more time points, where an xtrtol of 3 met it at 52 to 55 % more
+(Amrix verification, Simulator options). The row also covers the bad-input phase, since a fast run
+stopped there 15.6 ns after a command edge.
 
     python3 benches/step_limiter.py            rewrite every limiter of TESTBENCHES
     python3 benches/step_limiter.py --check    exit 1 if a limiter is not what its deck's sources give
@@ -44,13 +46,13 @@ FOLDER = "limiters"
 # each testbench with its command and power-down sources, the one among them that is PD, and the
 # sources whose edges get the row of the edges
 TESTBENCHES = {
-    "burst": (("vin1b", "vin2b", "vin1g", "vin2g", "vpd"), "vpd", ("vin1b", "vin2b")),
+    "burst": (("vin1b", "vin2b", "vin1g", "vin2g", "vpd"), "vpd", ("vin1b", "vin2b", "vin1g", "vin2g")),
     "wake": (("vin1a", "vin2a", "vin1b", "vin2b", "vin1c", "vin2c", "vpd"), "vpd", ()),
     "core": (("vcmdp", "vcmdn", "vlset"), "", ()),
     "model": (("vin1", "vin2", "vpd"), "vpd", ()),
 }
 CENTRE_NS, SIGMA_NS, CARRIER_HZ = 4.0, 0.45, 170e6
-POWER_DOWN, POWER_DOWN_NS, ROW_CARRIER_HZ = "vpd", (20.0, 90.0), 450e6
+POWER_DOWN, POWER_DOWN_NS, ROW_CARRIER_HZ = "vpd", (5.0, 90.0), 450e6
 EDGE_NS, EDGE_CARRIER_HZ = (0.0, 20.0), 225e6
 PD_EDGE_NS = 0.5
 UNITS = {"n": 1.0, "u": 1e3, "p": 1e-3}

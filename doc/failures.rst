@@ -268,9 +268,11 @@ Burst run stopped at a rise of PD
    rise. With one there too the same run ran through (16 pulses, width
    difference -0.012 ns), and every edge of PD now gets one.
    The same CI run also stopped fast sample 25 at 3094.6 ns, 15 ns after that
-   rise of PD and before the row of windows that starts 20 ns after it, and
-   fast sample 30 at 2976.6 ns in the bad-input phase, naming the reference
-   mirror (pref). Neither is traced or cured yet.
+   rise of PD and before the row of windows that started 20 ns after it, and
+   fast sample 30 at 2976.6 ns, 15.6 ns after IN1 fell in the bad-input phase,
+   naming the reference mirror (pref), outside the edge row, which then
+   covered only the standard burst. With the PD row from 5 ns and the edge
+   row over every command edge, both ran through (16 pulses each).
 
 First pulse of a 50 % release rejected as too long
    After a zero interval every pulse of a 50 % burst starts from what the

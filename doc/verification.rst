@@ -197,6 +197,9 @@ after each edge of the standard burst (Step limiter), which holds the step
 where the figures are taken and adds 13 % to the time points (15,150 against
 13,400 at slow, 16,250 against 14,400 at slow_cold). That brought the
 trailing edges at slow from 47 to 19 ps and every slow_cold edge within 8 ps.
+The row now covers the bad-input phase as well, which adds about 5 % more
+points (fast samples 25 and 30 of the CI run of commit fabfe83, 18,640 and
+18,740 points) and does not touch the standard burst's figures.
 
 The leading edges at fast are set by the charge tolerance instead. They came
 15 to 21 ps early with the earlier limiter, 18 to 22 ps with the row, 24 to
@@ -258,12 +261,13 @@ Gaussian windows (sigma 0.45 ns) centred 4 ns after every edge of the
 testbench's command and power-down sources. The truncation error of their
 charge keeps the step under 0.2 ns from about 2.3 to 6 ns after each edge, and
 leaves it free elsewhere. A second pair on a 450 MHz carrier does the same
-from 20 to 90 ns after each rise of PD, where the bias block's delayed
-power-down trips, and a release of PD gets one window 0.5 ns after its edge,
-where a wake run at slow once stopped. The burst testbench alone has a third
-pair on a 225 MHz carrier, a row of windows from 0 to 20 ns after each edge of
-the standard burst, which keeps each leg's edge times within the accuracy rule
-(Simulator options). Unlike breakpoints, the windows never make ngspice restart
+from 5 to 90 ns after each rise of PD, where the bias block's delayed
+power-down trips, and each edge of PD gets one window 0.5 ns after it. The
+burst testbench alone has a third pair on a 225 MHz carrier, a row of windows
+from 0 to 20 ns after each command edge, which keeps each leg's edge times
+within the accuracy rule (Simulator options). The runs that stopped where
+these rows and windows now lie are in Amrix design failures, Burst run
+stopped at a rise of PD. Unlike breakpoints, the windows never make ngspice restart
 at first order with a short step. A step comb of breakpoints every 0.2 ns over
 the same windows cost as many Newton iterations, because every point tried
 away from the comb takes about four iterations and a quarter of them are
@@ -592,6 +596,5 @@ no value at those samples. The burst runs took about 239 s each against 146 s
 in the run of 80bacde. How much of that is the machine's own speed, which has
 varied by a factor of two to three between days, and how much the burst
 limiter's edge row (13 % more time points in the accuracy runs), was not
-separated. The limiter of the next commit lets tt sample 25 run through; the
-two fast samples are not cured, and no whole CI run of the last commit was
-made.
+separated. Those three samples run through with the present limiter, each
+rerun alone.

@@ -111,21 +111,21 @@ def test_known_windows(tmp_path):
 
 def test_rising_power_down_gets_a_row(tmp_path):
     # power-down rises at 100 ns: windows at 100.5 and 104 as after its release at 5 ns, and a
-    # row from 120 to 190.2 ns
+    # row from 105 to 189.6 ns
     # every 0.9 ns on its own 450 MHz carrier
     result, out = one(tmp_path, SMALL.replace("pwl(0 1 5n 1 6n 0)", "pwl(0 1 5n 1 6n 0 100n 0 101n 1)"))
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert window_centres(text) == [5.5, 9, 14, 35, 54, 64, 100.5, 104, 114, 135]
     row = window_centres(text, "limitpd")
-    assert row == pytest.approx([120 + 0.9 * k for k in range(79)])
+    assert row == pytest.approx([105 + 0.9 * k for k in range(95)])
     assert "blimitpds limitpds 0 v=sin(2*pi*450meg*time)*limitpd_window(time)" in text
     assert "blimitpdc limitpdc 0 v=cos(2*pi*450meg*time)*limitpd_window(time)" in text
 
 
 def test_committed_burst_limiter_covers_the_power_down_trip():
     row = window_centres(limiter_text("burst"), "limitpd")
-    assert row[0] == pytest.approx(3079.5 + 20) and row[-1] == pytest.approx(3079.5 + 90.2)
+    assert row[0] == pytest.approx(3079.5 + 5) and row[-1] == pytest.approx(3079.5 + 89.6)
 
 
 def test_committed_burst_windows_follow_the_first_command():
@@ -137,13 +137,13 @@ def test_committed_burst_windows_follow_the_first_command():
 def test_moved_source_fails_the_check(tmp_path):
     deck = tmp_path / "burst.sp"
     deck.write_text(DECK.read_text().replace("260n 1n 1n 113.29n", "261n 1n 1n 113.29n", 1))
-    result = run("--deck", deck, "--sources", ALL, "--edges", "vin1b,vin2b", "--out", LIMITERS / "burst.sp", "--check")
+    result = run("--deck", deck, "--sources", ALL, "--edges", "vin1b,vin2b,vin1g,vin2g", "--out", LIMITERS / "burst.sp", "--check")
     assert result.returncode == 1
     assert "does not follow" in result.stderr
 
 
 def test_unchanged_deck_passes_the_check(tmp_path):
-    result = run("--deck", DECK, "--sources", ALL, "--edges", "vin1b,vin2b", "--out", LIMITERS / "burst.sp", "--check")
+    result = run("--deck", DECK, "--sources", ALL, "--edges", "vin1b,vin2b,vin1g,vin2g", "--out", LIMITERS / "burst.sp", "--check")
     assert result.returncode == 0, result.stderr
     # without its edge row the committed limiter is not what the sources give
     assert run("--deck", DECK, "--sources", ALL, "--out", LIMITERS / "burst.sp", "--check").returncode == 1
@@ -220,13 +220,15 @@ def test_edge_row_of_a_source_that_is_not_a_command_fails(tmp_path):
     assert result.returncode == 2
 
 
-def test_committed_burst_limiter_covers_the_standard_burst_edges():
+def test_committed_burst_limiter_covers_every_command_edge():
     row = window_centres(limiter_text("burst"), "limitedge")
-    # the first IN1 command rises at 260 ns, and the last IN2 command starts to fall at
-    # 402.857 + 7 * 285.714 + 1 + 113.29 ns
+    # the first IN1 command rises at 260 ns, and the last edge is the end of the pulse that PD
+    # cuts, which IN1 starts to drop at 3174.3 ns
     assert row[0] == pytest.approx(260.0)
-    assert row[-1] == pytest.approx(402.857 + 7 * 285.714 + 1 + 113.29 + 19.8, abs=1e-3)
-    assert len(row) == 32 * 23
+    assert row[-1] == pytest.approx(3174.3 + 19.8, abs=1e-3)
+    # the 2 ns glitch on IN1 at 2560 ns has its row, 0 to 19.8 ns after each of its edges
+    for edge in (2560.0, 2562.0):
+        assert round(edge + 19.8, 3) in row and edge in row
 
 
 @pytest.mark.parametrize("name", ["wake", "core", "model"])
