@@ -70,6 +70,7 @@ VDDH                              3.0 to 3.6 V             independent of VDD
 Temperature                       0 to 85 C
 IBIAS                             10 uA                    present before PD is released
 PD                                high                     whenever a supply is outside its range
+Supply order                      VDD before VDDH          VDD within its range before VDDH rises
 CLK                               28 MHz                   runs whenever PD is low
 Command frequency                 3.5 MHz                  IN2 half a cycle after IN1
 Command duty                      at most 50 %             each pulse shortened by t_zero at 50 %
@@ -197,9 +198,10 @@ low. When PD rises, EN falls at once, both input gates clear, and the
 non-overlap cells end any pulse through the normal return-to-zero path with
 the bias still running. About 40 ns later the bias stops and SETHU and then
 SETHD preset the shifters, which only confirms the state that they hold. Both
-terminals stay within 50 mV of ground through power-down and the wake-up. IBIAS
-must be present before PD is released, because the shifters' gate bias and the
-dead-time timers start from it.
+terminals stay within 50 mV of ground through power-down and the wake-up, with
+both supplies within range. They are not held within 50 mV while a supply
+ramps. IBIAS must be present before PD is released, because the shifters' gate
+bias and the dead-time timers start from it.
 
 ========================================= ====================================
 Event                                      Time
@@ -231,17 +233,22 @@ at any clock phase.
 Power-up and supply loss
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-PD must be high whenever a supply is outside its range, so the supplies may
-come up and go down in either order with PD held high, and the macro is
-released only once both are within range. The wake-up then runs as after any
-power-down.
+VDD must be within its range before VDDH rises, and PD must be high whenever a
+supply is outside its range. The macro is released only once both supplies are
+within range, and the wake-up then runs as after any power-down.
 
-Nothing in the 3.3 V domain resets the shifter latches when this rule is
-broken. A VDDH ramp with VDD up and PD low can leave the shifter outputs low,
-both pull-ups on and both terminals at VDDH until the first command, and a VDD
-lost during a pulse leaves the pull-up on with PD unable to act. A supply
-monitor in the 3.3 V domain, which would force the safe state while a supply is
-absent, is not built yet.
+PD acts only through the 1.2 V domain, by way of the bias block's presets and
+their set shifter. While VDD is absent nothing drives SETHU and SETHD, and the
+shifter latches come up in a state of their own as VDDH rises. Bringing VDDH up
+first with PD high therefore fails. It turns both pull-ups on, so that both
+terminals follow VDDH, or a leg's pull-up and pull-down together, so that the
+leg conducts from VDDH to ground, until VDD is up.
+
+Nothing in the 3.3 V domain resets the shifter latches. A VDDH ramp with VDD up
+and PD low can leave the shifter outputs low, both pull-ups on and both
+terminals at VDDH until the first command, and a VDD lost during a pulse leaves
+the pull-up on with PD unable to act. A supply monitor in the 3.3 V domain,
+which would force the safe state while a supply is absent, is not built yet.
 
 Balanced slew rate
 ------------------

@@ -246,8 +246,11 @@ or run that covers it. "Not built yet" marks a fix that is later work.
        while a supply is absent, the sequencer is reset by the monitor's
        VDD-low as well as by PD, and the datasheet requires PD high while a
        supply is outside its range.
-     - Not built yet. The first monitor left the whole circuit's operating
-       point undefined on mismatch samples and was taken out (Amrix design
+     - Not built yet, so VDD must be within range before VDDH rises. PD acts
+       only through the 1.2 V domain, and VDDH first with PD high turns the
+       pull-ups on, or a leg's pull-up and pull-down together, until VDD is
+       up. The first monitor left the whole circuit's operating point
+       undefined on mismatch samples and was taken out (Amrix design
        failures, Supply monitor). Its supply testbench, with cases (a) to (e)
        and rows on supply_quiet_mv, supply_release_ns, supply_pulses and
        dead_ns at every corner, is to come back with the next monitor (it is

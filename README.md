@@ -75,7 +75,7 @@ Run: CI run of commit 80bacde, runs/signoff-values.csv.
 `signoff/pending` lists the rows that are not met and the parts that are not
 built, and CI prints it. The open points are:
 
-- No supply monitor is built, so PD must be high whenever a supply is outside its range. The first monitor left the whole circuit's operating point undefined on mismatch samples and was taken out with its supply testbench, both kept in commit c3b5fc0 for the next one.
+- No supply monitor is built, so VDD must be within its range before VDDH rises, and PD must be high whenever a supply is outside its range. PD acts only through the 1.2 V domain, so bringing VDDH up first with PD high fails, because the shifter latches come up in a state of their own and turn both pull-ups on, or a leg's pull-up and pull-down together, until VDD is up. The first monitor left the whole circuit's operating point undefined on mismatch samples and was taken out with its supply testbench, both kept in commit c3b5fc0 for the next one.
 - The bridge is not redesigned yet, so stress_v and vout_min_v are printed for information only. The package testbench and the separate bridge ground (VSSH) come with that redesign.
 - Only the core is drawn. The bridge, with the legs' fingers interleaved, and the rest of the channel are not, and the core's two legs are translated copies whose gradient offset no row sees.
 - The eight-channel array is later work.
