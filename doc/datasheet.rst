@@ -65,8 +65,8 @@ Operating conditions
 ================================= ======================== ==========================================
 Parameter                         Range                    Note
 ================================= ======================== ==========================================
-VDD                               1.08 to 1.32 V           independent of VDDH
-VDDH                              3.0 to 3.6 V             independent of VDD
+VDD                               1.08 to 1.32 V           level independent of VDDH
+VDDH                              3.0 to 3.6 V             level independent of VDD
 Temperature                       0 to 85 C
 IBIAS                             10 uA                    present before PD is released
 PD                                high                     whenever a supply is outside its range
@@ -237,12 +237,13 @@ VDD must be within its range before VDDH rises, and PD must be high whenever a
 supply is outside its range. The macro is released only once both supplies are
 within range, and the wake-up then runs as after any power-down.
 
-PD acts only through the 1.2 V domain, by way of the bias block's presets and
-their set shifter. While VDD is absent nothing drives SETHU and SETHD, and the
-shifter latches come up in a state of their own as VDDH rises. Bringing VDDH up
-first with PD high therefore fails. It turns both pull-ups on, so that both
-terminals follow VDDH, or a leg's pull-up and pull-down together, so that the
-leg conducts from VDDH to ground, until VDD is up.
+PD acts only through the 1.2 V domain, by way of the bias block's set shifter,
+which drives the presets SETHU and SETHD. While VDD is absent both inputs of
+that shifter are low, so nothing asserts the presets, and the shifter latches
+come up in a state of their own as VDDH rises. Bringing VDDH up first with PD
+high therefore fails. It turns both pull-ups on, so that both terminals follow
+VDDH, or a leg's pull-up and pull-down together, so that the leg conducts from
+VDDH to ground, until VDD is up.
 
 Nothing in the 3.3 V domain resets the shifter latches. A VDDH ramp with VDD up
 and PD low can leave the shifter outputs low, both pull-ups on and both
